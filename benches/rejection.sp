@@ -1,0 +1,103 @@
+* birail rejection: V0P6 dips and V1P2 ripple at the pins, then a sustained dip
+.include ../cells/birail.spice
+.include fixture.inc
+
+.param vdd=1.2 v0p6=0.6
+
+* The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
+* (1 pA at 1 V) lets Newton find the far side without the transient fallback.
+.option rshunt=1e12
+* the stimulus is defined at the pins, so the sources are stiff
+.param r1src=0.2 r0src=0.2
+.param vtrip=0.5 v1from={vdd}
+
+* V1P2: up in 20 us, 50 mV of 10 MHz from 140 us
+vv1 v1p2_ramp 0 pwl(0 {v1from} 20u {vdd})
+vrip v1p2_src v1p2_ramp sin(0 50m 10meg 140u)
+
+* V0P6: 60 mV above the trip from 30 us, 200 ns dips to 10 mV below it every 1 us from 150 us,
+* 40 mV below it from 200 us
+vv0 v0p6_base 0 pwl(0 0 30u 0 40u {vtrip + 60m} 200u {vtrip + 60m} 200.001u {vtrip - 40m})
+vdip v0p6_src v0p6_base pulse(0 -70m 150u 1n 1n 199n 1u 50)
+
+xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
+
+.control
+save v(v1p2) v(v0p6) v(resetn) v(xdut.cmp_out) v(half)
+
+* falling trip at code 8 from the healthy side, V1P2 held at vdd
+op
+let half = v(half)
+let tenth = half/5
+dc vv0 0.54 0.46 -0.25m
+let trip = 0
+meas dc trip when v(xdut.cmp_out)=$&half fall=1
+echo "trip_mv = $&trip"
+
+alterparam vtrip = $&trip
+alterparam v1from = 0
+reset
+tran 0.5n 240u 0 4n
+
+let vsafe = v(v1p2) + 1e-9
+let rr = v(resetn)/vsafe
+let resetn_min_ratio = 0
+meas tran resetn_min_ratio min rr from=150u to=200u
+let t_assert = 1
+meas tran t_assert when v(resetn)=$&tenth fall=1 td=200u
+let assert_us = (t_assert - 200u)*1e6
+
+* the stimulus as it reached the pins
+let v1_pp = 0
+meas tran v1_pp pp v(v1p2) from=150u to=200u
+let ripple_mv = v1_pp/2*1e3
+let v0_min = 1
+let v0_max = 0
+meas tran v0_min min v(v0p6) from=150u to=200u
+meas tran v0_max max v(v0p6) from=150u to=200u
+let dip_mv = (v0_min - trip)*1e3
+let above_mv = (v0_max - trip)*1e3
+let mid = trip + 25m
+let upper = trip + 53m
+let lower = trip - 3m
+let t_down = 0
+let t_up = 1
+let t_upper = 0
+let t_lower = 1
+meas tran t_down when v(v0p6)=$&mid fall=1 td=170u
+meas tran t_up when v(v0p6)=$&mid rise=1 td=170u
+meas tran t_upper when v(v0p6)=$&upper fall=1 td=170u
+meas tran t_lower when v(v0p6)=$&lower fall=1 td=170u
+let width_ns = (t_up - t_down)*1e9
+let edge_ns = (t_lower - t_upper)*1e9
+
+echo "ripple_mv = $&ripple_mv"
+echo "dip_mv = $&dip_mv"
+echo "above_mv = $&above_mv"
+echo "width_ns = $&width_ns"
+echo "edge_ns = $&edge_ns"
+let misses = 0
+if ripple_mv < 49.5
+  let misses = misses + 1
+end
+if dip_mv > -9.8
+  let misses = misses + 1
+end
+if above_mv < 59.8
+  let misses = misses + 1
+end
+if abs(width_ns - 200) > 5
+  let misses = misses + 1
+end
+if edge_ns > 1
+  let misses = misses + 1
+end
+if misses > 0
+  echo "void: the stimulus at the pins misses its definition"
+else
+  echo "resetn_min_ratio = $&resetn_min_ratio"
+  echo "assert_us = $&assert_us"
+end
+rusage time
+.endc
+.end

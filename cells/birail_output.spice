@@ -1,0 +1,23 @@
+* birail_output: RESETN = DET_OK and BOD_OK and ARM, on V1P2
+.subckt birail_output V1P2 VSS DET_OK BOD_OK ARM RESETN
+
+* NAND3
+* ARM sits at VSS whenever V1P2 returns, so xnp3 holds nb high while the other inputs still
+* carry charge from before a dropout.
+xnp1 nb DET_OK V1P2 V1P2 sg13_lv_pmos w=0.5u l=0.13u
+xnp2 nb BOD_OK V1P2 V1P2 sg13_lv_pmos w=0.5u l=0.13u
+xnp3 nb ARM V1P2 V1P2 sg13_lv_pmos w=1u l=0.13u
+xnn1 nb DET_OK ns VSS sg13_lv_nmos w=0.5u l=0.13u
+xnn2 ns BOD_OK nt VSS sg13_lv_nmos w=0.5u l=0.13u
+xnn3 nt ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* driver for 200 fF of wiring and a V0P6 inverter: edges near 1 ns at slow
+xop RESETN nb V1P2 V1P2 sg13_lv_pmos w=2u l=0.13u
+xon RESETN nb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* wire loads, dropped once drawn
+cwire_nb nb VSS 2f
+cwire_ns ns VSS 1f
+cwire_nt nt VSS 1f
+
+.ends birail_output

@@ -1,0 +1,121 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from model.divider import ratio
+from model.trim import MeasurementError, falling_trip, ngspice_errors, pick_code, read_sweep
+
+CASES = Path(__file__).parent / "cases"
+OUTPUT = "v(xdut.cmp_out)"
+
+
+# code pick
+
+def test_mid_code_kept_on_target():
+    assert pick_code(500.0) == 8
+
+
+def test_low_trip_moves_the_tap_down():
+    # a die that trips 4.1 mV low needs one code up (r falls by 1/160, the trip rises by 0.8 %)
+    assert pick_code(495.9) == 9
+
+
+def test_high_trip_moves_the_tap_up():
+    assert pick_code(508.2) == 6
+
+
+def test_predicted_trip_lands_within_half_a_step():
+    for input_mv in (470.0, 484.3, 500.0, 512.7, 529.0):
+        code = pick_code(input_mv)
+        trimmed = input_mv * ratio(8) / ratio(code)
+        assert abs(trimmed - 500.0) <= 500.0 / 160 / 2 / ratio(code) + 1e-9
+
+
+def test_out_of_range_input_saturates():
+    assert pick_code(400.0) == 15
+    assert pick_code(600.0) == 0
+
+
+def test_a_tie_goes_to_the_lower_code():
+    # target half-way between the trips predicted at codes 7 and 8
+    target = (500.0 * ratio(8) / ratio(7) + 500.0) / 2
+    assert pick_code(500.0, target) == 7
+
+
+def test_broken_input_is_refused():
+    for value in (math.nan, 0.0, -500.0):
+        with pytest.raises(MeasurementError):
+            pick_code(value)
+
+
+# crossing
+
+def test_crossing_interpolates():
+    sweep, values = read_sweep(CASES / "sweep_code8.txt", OUTPUT, 7)
+    # 0.9 V at 559.25 mV and 0.3 V at 559.00 mV: 0.6 V falls half-way
+    assert falling_trip(sweep, values, 0.6) == pytest.approx(0.559125, abs=1e-9)
+
+
+def test_crossing_follows_the_sweep_direction():
+    sweep = [0.40, 0.41, 0.42, 0.43]
+    assert falling_trip(sweep, [1.2, 1.2, 0.0, 0.0], 0.6) == pytest.approx(0.415)
+    assert falling_trip(sweep[::-1], [1.2, 1.2, 0.0, 0.0], 0.6) == pytest.approx(0.415)
+
+
+def test_first_crossing_of_a_wiggling_output():
+    sweep = [0.50, 0.49, 0.48, 0.47, 0.46]
+    assert falling_trip(sweep, [1.2, 0.2, 1.2, 0.0, 0.0], 0.6) == pytest.approx(0.49 + 0.01 * 0.4)
+
+
+def test_sweep_that_starts_past_the_trip_is_refused():
+    with pytest.raises(MeasurementError, match="began past"):
+        falling_trip([0.5, 0.49], [0.1, 0.0], 0.6)
+
+
+def test_missing_crossing_is_refused():
+    with pytest.raises(MeasurementError, match="never fell"):
+        falling_trip([0.5, 0.49, 0.48], [1.2, 1.1, 1.0], 0.6)
+
+
+def test_rising_output_is_no_falling_trip():
+    with pytest.raises(MeasurementError):
+        falling_trip([0.5, 0.49, 0.48], [0.0, 0.6, 1.2], 0.6)
+
+
+def test_unordered_sweep_is_refused():
+    with pytest.raises(MeasurementError, match="one direction"):
+        falling_trip([0.5, 0.48, 0.49], [1.2, 1.2, 0.0], 0.6)
+
+
+# sweep files
+
+def test_truncated_sweep_fails():
+    with pytest.raises(MeasurementError, match="3 of 7 points"):
+        read_sweep(CASES / "sweep_truncated.txt", OUTPUT, 7)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasurementError, match="unreadable row"):
+        read_sweep(CASES / "sweep_garbled.txt", OUTPUT, 7)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no sweep"):
+        read_sweep(tmp_path / "absent.txt", OUTPUT, 7)
+
+
+def test_wrong_column_fails():
+    with pytest.raises(MeasurementError, match="expected the columns"):
+        read_sweep(CASES / "sweep_code8.txt", "v(xdut.tap)", 7)
+
+
+# ngspice logs
+
+def test_log_errors_are_found():
+    log = "Circuit: * trim\nDoing analysis at TEMP = 27\nError: no such vector v(tap)\nTimestep too small; time\n"
+    assert ngspice_errors(log) == ["Error: no such vector v(tap)", "Timestep too small; time"]
+
+
+def test_clean_log_has_no_errors():
+    assert ngspice_errors("Circuit: * trim\nNo. of Data Rows : 481\nTotal analysis time (seconds) = 1.2\n") == []

@@ -1,0 +1,9 @@
+# ngspice stopped with "timestep too small" where a latch flips
+
+Seen in chain, held and hysteresis runs of the whole macro: ngspice aborted with "Timestep too small ... trouble with node v1p2" at the moments where the detector latch, the comparator or the deglitch Schmitt trigger flips (2.295, 2.548 and 3.01 ms in chain at tt, other places at slow and fast). After the abort every node of the circuit held NaN.
+
+Cause, as far as it was traced here: once a Newton iteration across a flip fails, ngspice retries the shorter step from the failed iterate, and the kit's compiled PSP103 and r3_cmc models carry no voltage limiting, so a wild iterate turns into NaN and every retry fails down to the minimum step. The step control also let the step grow to the full maximum step right up to a flip: the small wire-load capacitors fall under the default charge tolerance (chgtol = 1e-14 C), so nothing slowed the steps ahead of a regenerative event.
+
+Attempts, each on the same chain deck at tt (all failed unless noted): reltol 1e-3; abstol 1e-10 and 1e-11; vntol 1e-5; gmin 1e-10, 1e-13 and 1e-15; rshunt 1e11 to 1e13; cshunt 1e-15 and 1e-14; itl4 3 to 100; trtol 1; trap instead of gear; maxord 1 (passed at tt in 145 s, failed at slow and fast); pivtol and pivrel; KLU; newtrunc; a maximum step of 0.5, 0.25 and 0.1 µs; plain resistors and capacitors in place of rhigh and cap_cmim (still failed, so the PSP devices are involved); TRIM driven through plain 1 kΩ ties in place of controlled sources.
+
+Fix: chgtol = 1e-20 with trtol = 1 makes every capacitor count in the truncation error, so the step shrinks ahead of each flip, and the deglitch Schmitt trigger's inner nodes got their wire-load estimates (1 fF each). With both, chain ran through at tt, slow and fast. A run at tt takes about 110 s against 30 s before.
