@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/birail.toml
 
-.PHONY: all osdi chain check test signoff pending venv divider plots clean
+.PHONY: all osdi chain check test signoff pending venv divider clean
 
 all: osdi chain
 
@@ -44,10 +44,6 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
 check: osdi test pending signoff
-
-plots: venv
-	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -1,20 +1,20 @@
-* birail held_1ms: V1P2 ramp of 1 ms with V0P6 held low, then V0P6 released
+* birail held_1ms: V1P2 ramp of 1 ms with V0P6 held low
 .include ../cells/birail.spice
 .include fixture.inc
 
 .param vdd=1.2 v0p6=0.6
 * the PMU holds V0P6 through its 1 kohm pull-down
 .param r0src=1k
-.param tramp=1m tstep={1m + 10m}
+.param tramp=1m
 
 vv1 v1p2_src 0 pwl(0 0 {tramp} {vdd})
-vv0 v0p6_src 0 pwl(0 0 {tstep} 0 {tstep + 1u} {v0p6})
+vv0 v0p6_src 0 0
 
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
 save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(xdut.xdet.nx) v(half)
-tran 1u 11.3m 0 20u
+tran 1u 11m 0 20u
 
 let half = v(half)[0]
 let tramp = 1m
@@ -38,18 +38,10 @@ let v0p6_hold = 1
 meas tran v0p6_hold avg v(v0p6) from=$&t_late to=$&tstep
 let v0p6_hold_na = v0p6_hold/1k*1e9
 
-* release once V0P6 is driven
-let t_settled = 1
-let t_rel = 0
-meas tran t_settled when v(v0p6)=0.594 rise=1
-meas tran t_rel when v(resetn)=$&half rise=1 td=$&tstep
-let release_us = (t_rel - t_settled)*1e6
-
 echo "resetn_max_ratio = $&resetn_max_ratio"
 echo "det_max_ratio = $&det_max_ratio"
 echo "nx_min_v = $&nx_min_v"
 echo "v0p6_hold_na = $&v0p6_hold_na"
-echo "release_us = $&release_us"
 rusage time
 .endc
 .end

@@ -19,19 +19,21 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 save v(v0p6) v(xdut.cmp_out) v(half)
 op
 let half = v(half)
-let worst = 0
-let hyst_mv = 0
+set s_half = "$&half"
 
 * code 0
 alterparam code=0
 reset
 dc vv0 0.51 0.43 -0.25m
 let fall0 = 0
-meas dc fall0 when v(xdut.cmp_out)=$&half fall=1
+meas dc fall0 when v(xdut.cmp_out)=$s_half fall=1
+set s_fall0 = "$&fall0"
 dc vv0 0.44 0.53 0.25m
 let rise0 = 1
-meas dc rise0 when v(xdut.cmp_out)=$&half rise=1
-let hyst0_mv = (rise0 - fall0)*1e3
+meas dc rise0 when v(xdut.cmp_out)=$s_half rise=1
+set s_rise0 = "$&rise0"
+let hyst0_mv = ($s_rise0 - $s_fall0)*1e3
+set s_hyst0 = "$&hyst0_mv"
 echo "hyst0_mv = $&hyst0_mv"
 
 * code 15
@@ -39,11 +41,14 @@ alterparam code=15
 reset
 dc vv0 0.57 0.49 -0.25m
 let fall15 = 0
-meas dc fall15 when v(xdut.cmp_out)=$&half fall=1
+meas dc fall15 when v(xdut.cmp_out)=$s_half fall=1
+set s_fall15 = "$&fall15"
 dc vv0 0.50 0.59 0.25m
 let rise15 = 1
-meas dc rise15 when v(xdut.cmp_out)=$&half rise=1
-let hyst15_mv = (rise15 - fall15)*1e3
+meas dc rise15 when v(xdut.cmp_out)=$s_half rise=1
+set s_rise15 = "$&rise15"
+let hyst15_mv = ($s_rise15 - $s_fall15)*1e3
+set s_hyst15 = "$&hyst15_mv"
 echo "hyst15_mv = $&hyst15_mv"
 
 * code 8
@@ -51,55 +56,59 @@ alterparam code=8
 reset
 dc vv0 0.54 0.46 -0.25m
 let fall8 = 0
-meas dc fall8 when v(xdut.cmp_out)=$&half fall=1
+meas dc fall8 when v(xdut.cmp_out)=$s_half fall=1
+set s_fall8 = "$&fall8"
 dc vv0 0.47 0.56 0.25m
 let rise8 = 1
-meas dc rise8 when v(xdut.cmp_out)=$&half rise=1
-let hyst8_mv = (rise8 - fall8)*1e3
+meas dc rise8 when v(xdut.cmp_out)=$s_half rise=1
+set s_rise8 = "$&rise8"
+let hyst8_mv = ($s_rise8 - $s_fall8)*1e3
+set s_hyst8 = "$&hyst8_mv"
 echo "hyst8_mv = $&hyst8_mv"
 
 * the code farthest from 25 mV
-let hyst_mv = hyst8_mv
-if abs(hyst0_mv - 25) > abs(hyst_mv - 25)
-  let hyst_mv = hyst0_mv
+let hyst_mv = $s_hyst8
+if abs($s_hyst0 - 25) > abs(hyst_mv - 25)
+  let hyst_mv = $s_hyst0
 end
-if abs(hyst15_mv - 25) > abs(hyst_mv - 25)
-  let hyst_mv = hyst15_mv
+if abs($s_hyst15 - 25) > abs(hyst_mv - 25)
+  let hyst_mv = $s_hyst15
 end
+set s_hyst = "$&hyst_mv"
 
 * slow transient through both trips at code 8
-let vstart = rise8 + 5m
-let vf1 = fall8 + 3m
-let vf2 = fall8 - 3m
-let vr1 = rise8 - 3m
-let vr2 = rise8 + 3m
+let vstart = $s_rise8 + 5m
+let vf1 = $s_fall8 + 3m
+let vf2 = $s_fall8 - 3m
+let vr1 = $s_rise8 - 3m
+let vr2 = $s_rise8 + 3m
 alterparam vstart = $&vstart
 alterparam vf1 = $&vf1
 alterparam vf2 = $&vf2
 alterparam vr1 = $&vr1
 alterparam vr2 = $&vr2
 reset
-tran 1u 6.06m 0 10u
+tran 1u 6.06m 0 1u
 let fall_tran = 1
 let rise_tran = 0
-meas tran fall_tran find v(v0p6) when v(xdut.cmp_out)=$&half fall=1
-meas tran rise_tran find v(v0p6) when v(xdut.cmp_out)=$&half rise=1
-let fall_error_mv = abs(fall_tran - fall8)*1e3
-let rise_error_mv = abs(rise_tran - rise8)*1e3
+meas tran fall_tran find v(v0p6) when v(xdut.cmp_out)=$s_half fall=1
+meas tran rise_tran find v(v0p6) when v(xdut.cmp_out)=$s_half rise=1
+let fall_error_mv = abs(fall_tran - $s_fall8)*1e3
+let rise_error_mv = abs(rise_tran - $s_rise8)*1e3
 let sweep_error_mv = fall_error_mv
 if rise_error_mv > sweep_error_mv
   let sweep_error_mv = rise_error_mv
 end
 
-let fall_mv = fall8*1e3
-let rise_mv = rise8*1e3
+let fall_mv = $s_fall8*1e3
+let rise_mv = $s_rise8*1e3
 echo "fall_mv = $&fall_mv"
 echo "rise_mv = $&rise_mv"
 echo "sweep_error_mv = $&sweep_error_mv"
 if sweep_error_mv > 0.5
   echo "void: the DC sweep and the slow transient disagree by more than 0.5 mV"
 else
-  echo "hyst_mv = $&hyst_mv"
+  echo "hyst_mv = $s_hyst"
 end
 rusage time
 .endc

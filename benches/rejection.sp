@@ -7,12 +7,10 @@
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
 .option rshunt=1e12
-* the stimulus is defined at the pins, so the sources are stiff
-.param r1src=0.2 r0src=0.2
 .param vtrip=0.5 v1from={vdd}
 
 * V1P2: up in 20 us, 50 mV of 10 MHz from 140 us
-vv1 v1p2_ramp 0 pwl(0 {v1from} 20u {vdd})
+vv1 v1p2_ramp 0 dc {v1from} pwl(0 {v1from} 20u {vdd})
 vrip v1p2_src v1p2_ramp sin(0 50m 10meg 140u)
 
 * V0P6: 60 mV above the trip from 30 us, 200 ns dips to 10 mV below it every 1 us from 150 us,
@@ -29,13 +27,20 @@ save v(v1p2) v(v0p6) v(resetn) v(xdut.cmp_out) v(half)
 op
 let half = v(half)
 let tenth = half/5
+set s_half = "$&half"
+set s_tenth = "$&tenth"
 dc vv0 0.54 0.46 -0.25m
 let trip = 0
-meas dc trip when v(xdut.cmp_out)=$&half fall=1
-echo "trip_mv = $&trip"
+meas dc trip when v(xdut.cmp_out)=$s_half fall=1
+set s_trip = "$&trip"
+let trip_mv = trip*1e3
+echo "trip_mv = $&trip_mv"
 
-alterparam vtrip = $&trip
+* the stimulus is defined at the pins, so the sources are stiff from here on
+alterparam vtrip = $s_trip
 alterparam v1from = 0
+alterparam r1src = 0.2
+alterparam r0src = 0.2
 reset
 tran 0.5n 240u 0 4n
 
@@ -44,7 +49,7 @@ let rr = v(resetn)/vsafe
 let resetn_min_ratio = 0
 meas tran resetn_min_ratio min rr from=150u to=200u
 let t_assert = 1
-meas tran t_assert when v(resetn)=$&tenth fall=1 td=200u
+meas tran t_assert when v(resetn)=$s_tenth fall=1 td=200u
 let assert_us = (t_assert - 200u)*1e6
 
 * the stimulus as it reached the pins
@@ -55,11 +60,11 @@ let v0_min = 1
 let v0_max = 0
 meas tran v0_min min v(v0p6) from=150u to=200u
 meas tran v0_max max v(v0p6) from=150u to=200u
-let dip_mv = (v0_min - trip)*1e3
-let above_mv = (v0_max - trip)*1e3
-let mid = trip + 25m
-let upper = trip + 53m
-let lower = trip - 3m
+let dip_mv = (v0_min - $s_trip)*1e3
+let above_mv = (v0_max - $s_trip)*1e3
+let mid = $s_trip + 25m
+let upper = $s_trip + 53m
+let lower = $s_trip - 3m
 let t_down = 0
 let t_up = 1
 let t_upper = 0

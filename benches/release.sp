@@ -11,7 +11,7 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
 save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(half)
-tran 0.1u 2.3m 0 2u
+tran 0.1u 2.3m 0 1u
 
 let half = v(half)[0]
 let vsafe = v(v1p2) + 1e-9

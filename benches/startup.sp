@@ -21,7 +21,7 @@ xprobe probe vbp v1p2 v1p2 sg13_lv_pmos w=1u l=4u
 vprobe probe 0 0.6
 
 .control
-save i(vprobe) v(ready) v(v1p2)
+save i(vprobe) v(ready) v(v1p2) @n.xref.xms2c.nsg13_lv_nmos[ids]
 let fails = 0
 
 * 1 us ramp
@@ -34,6 +34,12 @@ let iref_na = i_late*1e9
 let err_fast = abs(i_early - i_late)/abs(i_late)*100
 echo "iref_na = $&iref_na"
 echo "settle_1us_pct = $&err_fast"
+
+* the start-up leg's own current once running
+let i_startup = 1
+meas tran i_startup avg @n.xref.xms2c.nsg13_lv_nmos[ids] from=2.05m to=2.15m
+let startup_na = i_startup*1e9
+echo "startup_na = $&startup_na"
 if iref_na < 12
   let fails = fails + 1
 end

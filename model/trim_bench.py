@@ -90,6 +90,9 @@ def main():
     code = pick_code(input_mv)
 
     # the same sample here: the picked code, and mid code untrimmed
+    # Both ngspice runs draw their mismatch from the header's seed in netlist order, so they simulate one
+    # die: with this run's header set to the tester's conditions, sample 14 at tt gave 492.625 mV at
+    # mid code in both runs.
     codes = [code] if code == MID_CODE else [code, MID_CODE]
     simulate(deck(header, codes, folder, "run"), folder, "run")
     trimmed = trip_mv(folder, "run", code, vdd)

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3.
+Each finding below names the failing case, how serious it is, what was changed, and the bench or row
+that now covers it. Figures are schematic figures at tt from the sign-off run named in the README
+(``signoff run signoff/birail.toml``, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The held benches keep V0P6 at 0, so the brown-out path holds RESETN low on its own and a detector that leaks over, or a bad mismatch sample, passes both reset-held rows.
+     - serious
+     - The held benches also print det_max_ratio (DET_OK / V1P2), nx_min_v and the V0P6 hold current, and the project's own rows hold det_max_ratio to 0.1. The chain bench checks RESETN, DET_OK and BOD_OK each while V0P6 is absent.
+     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio 1.9e-7 and 1.8e-7 at tt. Chain counts each signal. The planted detector fault (MPG gated from NZ) is not built yet and is listed.
+   * - R2
+     - V1P2 through 10 Ω into 2.3 nF attenuates the 10 MHz ripple to 57 % and stretches V0P6's 1 ns edges to 44 ns, so rejection would be signed off on a weaker disturbance.
+     - serious
+     - The rejection bench drives both rails through 0.2 Ω, measures ripple, dip depth, dip width and edge time at the pins, and voids the run when any misses its definition.
+     - Rejection rows; pin figures in the rejection bench (see the README for the run).
+   * - R3
+     - A trip read at RESETN on a slow ramp carries the deglitch delay (2.3 to 2.8 mV), which narrows hysteresis and biases the trim and the model.
+     - serious
+     - Every trip is read at the comparator output by a DC sweep of V0P6 from the healthy side in 0.25 mV steps with the whole macro loaded; the hysteresis bench checks the code-8 sweep against a 2 mV/ms transient within 0.5 mV and voids the run otherwise.
+     - Hysteresis bench: sweep_error_mv 0.36 mV at tt.
+   * - R4
+     - The first CPU budget left out the third trip of every trim run, the extracted configurations and the faults' reruns, and came to 30 to 48 minutes on 8 cores.
+     - serious
+     - Trips by DC sweep, faults aimed at short benches, every bench prints its CPU time, and the README records the wall time of a whole CI run.
+     - README, section CI time.
+   * - R5
+     - A V1P2 dropout of 1 to 10 µs while V0P6 sags to 0.46 V leaves the deglitch capacitor charged, so RESETN goes high for 11 to 15 µs during a brown-out.
+     - serious
+     - READY gates BOD_OK and holds the deglitch capacitor empty. Because the reference restarts within 50 ns of a short dropout, READY reaches the clamp through a 0.25 µs R-C (ARM), and ARM is a third input of the output gate (design notes 3 and 4).
+     - Chain: dropouts of 1, 3 and 10 µs with V0P6 at 0.46 V, RESETN / V1P2 at most 1.2e-5 after each at tt.
+   * - R6
+     - An input-inverter PMOS with its well on V0P6 clamps NX near 0.79 V and feeds 0.62 µA from V1P2 into V0P6.
+     - serious
+     - The PMOS sits in a well tied to NX.
+     - Held benches: nx_min_v 1.036 V and v0p6_hold_na 0.14 nA at tt (1 ms ramp).
+   * - R7
+     - A release bench that starts with V1P2 up lets the latch start from any operating point; the release budget left out the detector.
+     - minor
+     - The release bench starts from the V1P2 ramp, voids the run if DET_OK is high before V0P6 moves, and prints det_delay_us.
+     - Release row; det_delay_us in the release bench.
+   * - R8
+     - untrimmed_mv taken from the trim input does not see supply and temperature.
+     - minor
+     - untrimmed_mv is a third trip, at code 8 and the run's own supply and temperature.
+     - Trim bench.
+   * - R9
+     - det_release_v read on a 1 µs edge includes the latch delay.
+     - minor
+     - The chain raises V0P6 at 1 mV/µs.
+     - Chain: det_release_v 0.297 V at tt.
+   * - R10
+     - A failed ngspice measure keeps its old value, so a second trip that fails can report the first.
+     - minor
+     - Every measure has its own name and starts at a failing value; the trim program reads each sweep from its own file, checks the point count and that the sweep starts on the healthy side.
+     - Unit tests of the trim program; the planted swapped transmission gate is not built yet.
+   * - R11
+     - rhigh's effective width is w − 0.08 µm, so a resistor drawn from squares at w is 19 % high.
+     - minor
+     - Every rhigh is sized from w − 0.08 µm.
+     - Rejection assert row at slow.
+   * - R12
+     - The plan's ratio range did not give its own trip span.
+     - minor
+     - r runs from 133/160 (code 0) to 118/160 (code 15) in steps of 1/160.
+     - Hysteresis at codes 0, 8 and 15; divider unit tests.
+   * - R13
+     - A start-up bench could pass a reference that never started, and a start-up keyed on VBN or VBP cannot tell off from running.
+     - minor
+     - The settled value comes from 2 ms or more after the ramp; the start-up senses current through a mirror leg.
+     - Startup row and the rows of C1.
+   * - R14
+     - Charging the deglitch capacitor and CTAP adds to a quiescent window that starts at release.
+     - minor
+     - The window starts 200 µs after RESETN rises; currents are taken at the pins.
+     - Quiescent row: 0.170 µA at tt.
+   * - C1
+     - The start-up row compares the current 100 µs after the ramp with the settled value of the same run, so a reference that never starts passes at 0 %. RESETN would then never release after a 100 ms ramp.
+     - serious
+     - The startup bench voids the run unless the settled current after each ramp lies within 12 to 32 nA, and prints both; the project's own rows reference_running and reference_running_100ms hold them there, and release_after_100ms holds RESETN's release after the 100 ms ramp to 200 µs.
+     - iref_na 18.7 nA after both ramps at tt; release_us 10 µs after the 100 ms ramp at tt.
+   * - C2
+     - The drawn comparator gets no DRC, LVS or extracted simulation, and RESETN is never simulated with extracted blocks in the chain.
+     - serious
+     - Not built yet: the comparator gets its own configuration of kind analog with extracted trip and hysteresis rows, and the held and release benches run with both extracted blocks.
+     - Listed in signoff/pending under the layout items.
+   * - C3
+     - A VREF that settles after V1P2 lets the comparator report a healthy rail while V0P6 is below the trip.
+     - serious
+     - The port table requires VREF to be within its range whenever V1P2 is above 0.8 V, including after a dropout. The macro has no VREF monitor, so a chip that derives VREF from V1P2 must meet that itself.
+     - README port table. No bench drives a late VREF.
