@@ -2,7 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-.param vdd=1.2 v0p6=0.6
 .param t0up={2m + v0p6*1m}
 
 * V1P2 ramps in 1 ms, then drops out for 1, 3 and 10 us at 3.4, 3.7 and 4.0 ms
@@ -22,10 +21,11 @@ vv0 v0p6_src 0 pwl(0 0 2m 0 {t0up} {v0p6}
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
-save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(xdut.bod_ok) v(half)
+save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(xdut.bod_ok) v(half) v(settled)
 tran 0.2u 4.4m 0 1u
 
 let half = v(half)[0]
+let settled = v(settled)[0]
 let vsafe = v(v1p2) + 1e-9
 let rr = v(resetn)/vsafe
 let dr = v(xdut.det_ok)/vsafe
@@ -60,7 +60,7 @@ let t_rel = 1
 let t_settled = 0
 meas tran t_det when v(xdut.det_ok)=$&half rise=1 td=2m
 meas tran t_rel when v(resetn)=$&half rise=1 td=2m
-meas tran t_settled when v(v0p6)=0.594 rise=1 td=2m
+meas tran t_settled when v(v0p6)=$&settled rise=1 td=2m
 let det_release_v = 1
 meas tran det_release_v find v(v0p6) at=$&t_det
 if t_det > t_rel

@@ -31,5 +31,6 @@ cresetn resetn 0 200f
 xloadp resetn_load resetn v0p6 v0p6 sg13_lv_pmos w=0.3u l=0.13u
 xloadn resetn_load resetn 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
-* V1P2 / 2 for crossings
+* V1P2 / 2 for crossings, and V0P6 within 1 % of its final value
 vhalf half 0 {vdd/2}
+vsettle settled 0 {0.99*v0p6}

@@ -2,7 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-.param vdd=1.2 v0p6=0.6
 * the PMU holds V0P6 through its 1 kohm pull-down
 .param r0src=1k
 .param tramp=1m

@@ -2,12 +2,14 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-.param vdd=1.2 v0p6=0.6
-
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
 .option rshunt=1e12
 .param vstart=0.53 vf1=0.503 vf2=0.497 vr1=0.522 vr2=0.528
+
+* Newton starts every operating point from the healthy state, the rising sweeps' too. Without it the
+* first points at slow came from ngspice's 10 us transient fallback, not from a DC solution.
+.include healthy.inc
 
 vv1 v1p2_src 0 {vdd}
 * slow transient: from above the rising trip, through each trip at 2 mV/ms
@@ -16,9 +18,8 @@ vv0 v0p6_src 0 pwl(0 {vstart} 20u {vstart} 40u {vf1} 3.04m {vf2} 3.06m {vr1} 6.0
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
-save v(v0p6) v(xdut.cmp_out) v(half)
-op
-let half = v(half)
+save v(v0p6) v(xdut.cmp_out)
+let half = @vhalf[dc]
 set s_half = "$&half"
 
 * code 0
@@ -87,12 +88,17 @@ alterparam vf1 = $&vf1
 alterparam vf2 = $&vf2
 alterparam vr1 = $&vr1
 alterparam vr2 = $&vr2
+* stiff rails for the transient: through 10 ohm into the decoupling, ngspice stopped at the
+* comparator and Schmitt flips at one corner or another
+alterparam r1src = 0.2
+alterparam r0src = 0.2
 reset
 tran 1u 6.06m 0 1u
 let fall_tran = 1
 let rise_tran = 0
-meas tran fall_tran find v(v0p6) when v(xdut.cmp_out)=$s_half fall=1
-meas tran rise_tran find v(v0p6) when v(xdut.cmp_out)=$s_half rise=1
+* each crossing inside its own ramp
+meas tran fall_tran find v(v0p6) when v(xdut.cmp_out)=$s_half fall=1 td=40u
+meas tran rise_tran find v(v0p6) when v(xdut.cmp_out)=$s_half rise=1 td=3.04m
 let fall_error_mv = abs(fall_tran - $s_fall8)*1e3
 let rise_error_mv = abs(rise_tran - $s_rise8)*1e3
 let sweep_error_mv = fall_error_mv

@@ -2,8 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-.param vdd=1.2 v0p6=0.6
-
 vv1 v1p2_src 0 pwl(0 0 100u {vdd})
 vv0 v0p6_src 0 pwl(0 0 200u 0 201u {v0p6})
 

@@ -2,8 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-.param vdd=1.2 v0p6=0.6
-
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
 .option rshunt=1e12
@@ -40,14 +38,16 @@ echo "trip_mv = $&trip_mv"
 alterparam vtrip = $s_trip
 alterparam v1from = 0
 alterparam r1src = 0.2
-alterparam r0src = 0.2
+* V0P6 through 0.05 ohm, since 0.2 ohm into its 2 nF decoupling slows the 1 ns edges to 1.2 ns
+alterparam r0src = 0.05
 reset
 tran 0.5n 240u 0 4n
 
 let vsafe = v(v1p2) + 1e-9
 let rr = v(resetn)/vsafe
-let resetn_min_ratio = 0
-meas tran resetn_min_ratio min rr from=150u to=200u
+let ratio_min = 0
+meas tran ratio_min min rr from=150u to=200u
+let resetn_min_ratio = ratio_min
 let t_assert = 1
 meas tran t_assert when v(resetn)=$s_tenth fall=1 td=200u
 let assert_us = (t_assert - 200u)*1e6

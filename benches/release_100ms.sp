@@ -2,7 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-.param vdd=1.2 v0p6=0.6
 * the PMU holds V0P6 through its 1 kohm pull-down
 .param r0src=1k
 .param tramp=100m tstep={100m + 10m}
@@ -13,16 +12,17 @@ vv0 v0p6_src 0 pwl(0 0 {tstep} 0 {tstep + 1u} {v0p6})
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
-save v(v0p6) v(resetn) v(half)
+save v(v0p6) v(resetn) v(half) v(settled)
 tran 1u 110.3m 0 50u
 
 let half = v(half)[0]
+let settled = v(settled)[0]
 let tstep = 110m
 
 * release once V0P6 is driven
 let t_settled = 1
 let t_rel = 0
-meas tran t_settled when v(v0p6)=0.594 rise=1
+meas tran t_settled when v(v0p6)=$&settled rise=1
 meas tran t_rel when v(resetn)=$&half rise=1 td=$&tstep
 let release_us = (t_rel - t_settled)*1e6
 

@@ -2,7 +2,7 @@
 .include ../cells/birail_reference.spice
 .include ../cells/birail_comparator.spice
 
-.param vdd=1.2 tramp=1u
+.param tramp=1u
 
 vv1 v1p2_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})
 rv1 v1p2_src v1p2 10

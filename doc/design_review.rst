@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3.
 Each finding below names the failing case, how serious it is, what was changed, and the bench or row
-that now covers it. Figures are schematic figures at tt from the sign-off run named in the README
-(``signoff run signoff/birail.toml``, 2026-12-24).
+that now covers it. Figures are schematic, at tt unless a corner is named, from the sign-off run named in the README
+(``signoff run signoff/birail.toml``, 2026-12-24), and from ``signoff sim`` runs of the same day where a
+figure is printed but not held by a row.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +20,12 @@ that now covers it. Figures are schematic figures at tt from the sign-off run na
      - The held benches keep V0P6 at 0, so the brown-out path holds RESETN low on its own and a detector that leaks over, or a bad mismatch sample, passes both reset-held rows.
      - serious
      - The held benches also print det_max_ratio (DET_OK / V1P2), nx_min_v and the V0P6 hold current, and the project's own rows hold det_max_ratio to 0.1. The chain bench checks RESETN, DET_OK and BOD_OK each while V0P6 is absent.
-     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio 1.9e-7 and 1.8e-7 at tt. Chain counts each signal. The planted detector fault (MPG gated from NZ) is not built yet and is listed.
+     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio at most 2.4e-7 over the 20 samples and 1.8e-7 at tt. Chain counts each signal. The planted detector fault (MPG gated from NZ) is not built yet and is listed.
    * - R2
      - V1P2 through 10 Ω into 2.3 nF attenuates the 10 MHz ripple to 57 % and stretches V0P6's 1 ns edges to 44 ns, so rejection would be signed off on a weaker disturbance.
      - serious
-     - The rejection bench drives both rails through 0.2 Ω, measures ripple, dip depth, dip width and edge time at the pins, and voids the run when any misses its definition.
-     - Rejection rows; pin figures in the rejection bench (see the README for the run).
+     - The rejection bench drives V1P2 through 0.2 Ω and V0P6 through 0.05 Ω (0.2 Ω into the 2 nF decoupling still slowed the 1 ns edges to 1.2 ns), measures ripple, dip depth, dip width and edge time at the pins, and voids the run when any misses its definition.
+     - Rows rejection_ripple and rejection_assert. At tt the pins saw 49.975 mV of ripple, dips to 10 mV below the trip 200 ns wide, and 0.8 ns from 90 % to 10 % of the edge; RESETN / V1P2 stayed above 0.9995.
    * - R3
      - A trip read at RESETN on a slow ramp carries the deglitch delay (2.3 to 2.8 mV), which narrows hysteresis and biases the trim and the model.
      - serious
@@ -44,7 +45,7 @@ that now covers it. Figures are schematic figures at tt from the sign-off run na
      - An input-inverter PMOS with its well on V0P6 clamps NX near 0.79 V and feeds 0.62 µA from V1P2 into V0P6.
      - serious
      - The PMOS sits in a well tied to NX.
-     - Held benches: nx_min_v 1.036 V and v0p6_hold_na 0.14 nA at tt (1 ms ramp).
+     - Held benches: nx_min_v 1.036 V and v0p6_hold_na 0.14 nA at tt on the 100 ms ramp; over the 20 samples of the 1 ms ramp, nx_min_v at least 0.88 V (slow) and v0p6_hold_na at most 0.96 nA (fast).
    * - R7
      - A release bench that starts with V1P2 up lets the latch start from any operating point; the release budget left out the detector.
      - minor
@@ -69,7 +70,7 @@ that now covers it. Figures are schematic figures at tt from the sign-off run na
      - rhigh's effective width is w − 0.08 µm, so a resistor drawn from squares at w is 19 % high.
      - minor
      - Every rhigh is sized from w − 0.08 µm.
-     - Rejection assert row at slow.
+     - Rejection assert row, 19.1 µs at slow against the 30 µs limit, and the reference rows reference_running and reference_running_100ms (12.7 nA at slow).
    * - R12
      - The plan's ratio range did not give its own trip span.
      - minor

@@ -47,6 +47,7 @@ def deck(header, codes, folder, tag):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT}/cells/birail.spice",
         f".include {ROOT}/benches/fixture.inc",
+        f".include {ROOT}/benches/healthy.inc",
         "vv1 v1p2_src 0 {vdd}",
         "vv0 v0p6_src 0 0.5",
         "xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail",
