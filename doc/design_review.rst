@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3.
 Each finding below names the failing case, how serious it is, what was changed, and the bench or row
 that now covers it. Figures are schematic, at tt unless a corner is named, from the sign-off run named in the README
-(``signoff run signoff/birail.toml``, 2026-12-24), and from ``signoff sim`` runs of the same day where a
-figure is printed but not held by a row.
+(``signoff run signoff/birail.toml`` in CI, 2026-12-25). Figures that a bench prints but no row holds
+come from the logs of the same run.
 
 .. list-table::
    :header-rows: 1

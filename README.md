@@ -19,9 +19,29 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 
 ## Results
 
-Schematic figures from `signoff run signoff/birail.toml`, 2026-12-24, on the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives) corners. No block is drawn yet, so nothing here is extracted. "Stopped" means ngspice aborted the run (design note 5).
+Schematic figures from `signoff run signoff/birail.toml` in the CI run (`bash .ci/run`) on a clean clone, 2026-12-25, on the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives) corners. No block is drawn yet, so nothing here is extracted. Each cell is the worst value at that corner; a range covers every mismatch sample and every supply and temperature of the row. "Stopped" means ngspice aborted the run (design note 5).
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| main_typical: failed checks of the chain | 0 | 0 | | |
+| main_corners: failed checks of the chain | 0 | 0 | stopped at 3.12 ms | 0 |
+| reset_held_1ms: RESETN / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 1.4e-7 | 9.9e-9 | 6.0e-6 |
+| reset_held_100ms: RESETN / V1P2, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.7e-9 | 5.2e-6 |
+| detector_held_1ms: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 2.4e-7 | 3.2e-8 | 8.9e-6 |
+| detector_held_100ms: DET_OK / V1P2, 100 ms ramp | ≤ 0.1 | 1.8e-7 | 8.0e-9 | 7.3e-6 |
+| release: V0P6 settled to RESETN high | ≤ 200 µs (50 µs stretch) | 14.7 µs | 23.0 µs | 7.6 µs |
+| release_after_100ms: the same after a 100 ms V1P2 ramp | ≤ 200 µs | 10.0 µs | 16.8 µs | 2.6 µs |
+| trip_trimmed: 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 496.9 to 502.6 mV | 496.9 to 503.1 mV | 497.6 to 502.6 mV |
+| trip_untrimmed (stretch): the same at code 8 | 475 to 525 mV | 490.9 to 509.9 mV | 488.4 to 509.9 mV | 492.4 to 510.1 mV |
+| hysteresis: codes 0, 8 and 15, the farthest from 25 mV | 15 to 35 mV | 22.2 mV | 23.0 mV | 21.5 mV |
+| rejection_ripple: least RESETN / V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 |
+| rejection_assert: sustained dip to RESETN low | ≤ 30 µs | 13.6 µs | 19.1 µs | 8.6 µs |
+| quiescent: both rails, reset released | ≤ 0.4 µA | 0.170 µA | | |
+| startup: reference current 100 µs after each ramp, against settled | ≤ 10 % | 0.00011 % | 0.0011 % | 0.00007 % |
+| reference_running: settled reference current, both ramps | 12 to 32 nA | 18.7 nA | 12.7 nA | 30.0 nA |
+| model_agreement | ≤ 3 mV | not built | | |
+
+Four slow samples of held_1ms reached their operating point at t = 0 through ngspice's transient fallback, which signoff notes. With both rails at 0 V there, their logs show every node at 0 V but VREF.
 
 The full table with every value is written to `build/signoff/birail/spec/table.md` by each run.
 
@@ -72,4 +92,4 @@ signoff/pending is the one list, and CI prints it. In short: the chain bench sto
 
 ## CI time
 
-CI_TIME
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1277 s of wall time on 8 cores, against a target of 30 minutes; signoff's spec check took 1261 s of it. Of the 8260 s of CPU, the 480 trim runs took 6465 s and the three rejection runs 1038 s, as their logs in that run print. Each bench prints its own CPU time.
