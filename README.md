@@ -19,12 +19,12 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 
 ## Results
 
-Schematic figures from `signoff run signoff/birail.toml` in the CI run (`bash .ci/run`) on a clean clone, 2026-12-25, on the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives) corners. No block is drawn yet, so nothing here is extracted. Each cell is the worst value at that corner; a range covers every mismatch sample and every supply and temperature of the row. "Stopped" means ngspice aborted the run (design note 5).
+Schematic figures from `signoff run signoff/birail.toml` in the CI run (`bash .ci/run`) on a clean clone, 2026-12-25, on the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives) corners. No block is drawn yet, so nothing here is extracted. Each cell is the worst value at that corner; a range covers every mismatch sample and every supply and temperature of the row.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | main_typical: failed checks of the chain | 0 | 0 | | |
-| main_corners: failed checks of the chain | 0 | 0 | stopped at 3.12 ms | 0 |
+| main_corners: failed checks of the chain | 0 | 0 | 0 | 0 |
 | reset_held_1ms: RESETN / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 1.4e-7 | 9.9e-9 | 6.0e-6 |
 | reset_held_100ms: RESETN / V1P2, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.7e-9 | 5.2e-6 |
 | detector_held_1ms: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 2.4e-7 | 3.2e-8 | 8.9e-6 |
@@ -88,7 +88,7 @@ The kit's models are used as the kit ships them compiled: signoff loads those be
 
 ## What is not met or not built
 
-signoff/pending is the one list, and CI prints it. In short: the chain bench stops in ngspice at the slow corner (design note 5), so main_corners is not met; the trip model, the model agreement row and `make trim` are not written; neither layout is drawn; the three planted faults, the datasheet and the crossing runs are not built. The specification also asks for our own script measuring LU.b and the wide-metal spacing; it is not written, because signoff's drc check runs the kit's deck, which holds both rules, and the project writes no check that signoff makes.
+signoff/pending is the one list, and CI prints it. In short: the trip model, the model agreement row and `make trim` are not written; neither layout is drawn; the three planted faults, the datasheet and the crossing runs are not built. The specification also asks for our own script measuring LU.b and the wide-metal spacing; it is not written, because signoff's drc check runs the kit's deck, which holds both rules, and the project writes no check that signoff makes.
 
 ## CI time
 
