@@ -92,4 +92,4 @@ signoff/pending is the one list, and CI prints it. In short: the trip model, the
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1277 s of wall time on 8 cores, against a target of 30 minutes; signoff's spec check took 1261 s of it. Of the 8260 s of CPU, the 480 trim runs took 6465 s and the three rejection runs 1038 s, as their logs in that run print. Each bench prints its own CPU time.
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1175 s of wall time on 8 cores, against a target of 30 minutes; signoff's spec check took 1164 s of it. Of the 7717 s of CPU, the 480 trim runs took 6146 s and the three rejection runs 858 s, as their logs in that run print. Each bench prints its own CPU time.
