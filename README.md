@@ -50,7 +50,7 @@ The full table with every value is written to `build/signoff/birail/spec/table.m
 | port | kind | range | notes |
 |---|---|---|---|
 | V1P2 | supply | 1.08 to 1.32 V | supplies every block but the divider |
-| V0P6 | supply, sensed | 0 to 0.66 V | feeds the divider (76 nA at 0.6 V) and the detector's input gates |
+| V0P6 | supply, sensed | 0 to 0.66 V | feeds the divider and the detector's input gates, 76 nA in all at tt (quiescent bench of the CI run under Results) |
 | VSS | ground | 0 V | one ground and substrate tie |
 | VREF | input | 0.40 V | gate load only; must be within its range whenever V1P2 is above 0.8 V, also right after a V1P2 dropout, because the macro does not monitor it |
 | TRIM0 to TRIM3 | input | V1P2 logic, static | trip code 0 to 15, 8 untrimmed; must come from V1P2-domain storage, since V0P6 logic would lose the code in the brown-out it trims |
@@ -62,8 +62,10 @@ The full table with every value is written to `build/signoff/birail/spec/table.m
 |---|---|---|---|
 | V1P2 ramps (1 µs to 100 ms), V0P6 at 0 | low, the latch powers up in reset | low (READY low, then the tap at 0) | low from V1P2 = 0.8 V on |
 | V0P6 arrives | high once V0P6 passes about 0.3 V | high one deglitch delay after the rising trip | high within 15 µs at tt |
-| V0P6 below the falling trip | stays high | low after the deglitch delay | low within 14 µs at tt |
+| V0P6 below the falling trip | stays high | low after the deglitch delay | low within 15 µs at tt |
 | V1P2 dropout | high again if V0P6 is up | low until ARM, then one deglitch delay | low throughout if V0P6 is below the trip |
+
+The tt figures in this table come from the CI run named under Results: DET_OK rose at V0P6 = 0.297 V (chain), RESETN rose 14.7 µs after V0P6 settled (release), and fell 14.1 µs after the dip to 0.44 V (chain) and 13.6 µs after a sustained dip to 40 mV below the trip (rejection).
 
 The falling trip at V0P6 is (VREF + Vos − Vh/2) / r(code), where r runs from 133/160 at code 0 to 118/160 at code 15 in steps of 1/160 and Vh is the comparator's input hysteresis. Code 8 (r = 125/160) trips near 0.500 V.
 
