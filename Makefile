@@ -1,14 +1,19 @@
-# birail: models, chain at typical, and the whole sign-off
+# birail: models, layouts, chain at typical, and the whole sign-off
 
-VA := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a
+KIT := $(PDK_ROOT)/ihp-sg13g2
+VA := $(KIT)/libs.tech/verilog-a
+KIT_OSDI := $(KIT)/libs.tech/ngspice/osdi
 OSDI := build/osdi
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIG := signoff/birail.toml
+CONFIGS := signoff/birail.toml signoff/detector.toml signoff/comparator.toml
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+GDS := build/gds/birail_detector.gds build/gds/birail_comparator.gds
+PNG := doc/layout-detector.png doc/layout-comparator.png
 
-.PHONY: all osdi chain check test signoff pending venv divider clean
+.PHONY: all osdi gds png chain check test latchup signoff pending crossings venv divider clean
 
-all: osdi chain
+all: osdi gds chain
 
 # the kit's Verilog-A, compiled for any x86-64 (never for the build host's own CPU)
 osdi: $(OSDI)/psp103.osdi $(OSDI)/r3_cmc.osdi
@@ -16,13 +21,33 @@ osdi: $(OSDI)/psp103.osdi $(OSDI)/r3_cmc.osdi
 $(OSDI)/psp103.osdi: $(VA)/psp103/psp103.va
 	mkdir -p $(OSDI)
 	openvaf -D__NGSPICE__ --target_cpu generic -o $@ $<
+	cmp $@ $(KIT_OSDI)/psp103.osdi
 
 $(OSDI)/r3_cmc.osdi: $(VA)/r3_cmc/r3_cmc.va
 	mkdir -p $(OSDI)
 	openvaf -D__NGSPICE__ --target_cpu generic -o $@ $<
+	cmp $@ $(KIT_OSDI)/r3_cmc.osdi
+
+# drawn blocks
+gds: $(GDS)
+
+build/gds/birail_%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd out=$@
+
+png: $(PNG)
+
+doc/layout-%.png: build/gds/birail_%.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
+
+latchup: $(GDS)
+	$(PYTHON) layout/latchup.py $(GDS)
 
 chain:
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim signoff/birail.toml chain --corner tt
+
+crossings:
+	python3 benches/crossings.py
 
 divider:
 	python3 cells/gen_divider.py
@@ -31,19 +56,19 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest klayout
 
-test: venv
+test: venv gds
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: gds
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending, every figure not met and every part not built:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-check: osdi test pending signoff
+check: osdi gds test latchup pending signoff
 
 clean:
 	rm -rf build

@@ -27,15 +27,7 @@ xmp3 nz ny nz_split V1P2 sg13_lv_pmos w=0.15u l=5u $ same as xmp5
 * output buffer
 xmp6 okb nz V1P2 V1P2 sg13_lv_pmos w=0.3u l=0.13u $ minimum load on NZ
 xmn6 okb nz VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xmp7 DET_OK okb V1P2 V1P2 sg13_lv_pmos w=0.6u l=0.13u $ one NAND2 input plus wiring, about 5 fF
+xmp7 DET_OK okb V1P2 V1P2 sg13_lv_pmos w=0.6u l=0.13u $ one NAND3 input plus wiring, about 5 fF
 xmn7 DET_OK okb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half of xmp7
-
-* wire loads
-* cwire_nx also covers the well of xmp1.
-cwire_nx nx VSS 3f
-cwire_inb inb VSS 1f
-cwire_ny ny VSS 1f
-cwire_nz nz VSS 1f
-cwire_okb okb VSS 0.5f
 
 .ends birail_detector
