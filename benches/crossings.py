@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench once at the crossings of the corners and writes doc/crossings.md."""
+
+import argparse
+import concurrent.futures
+import datetime
+import hashlib
+import json
+import os
+import pathlib
+import re
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/birail.toml"
+LIMITS = "signoff/birail.limits.toml"
+OUT = pathlib.Path("build/crossings")
+PASSIVES_CONFIG = OUT / "passives.toml"
+DOC = pathlib.Path("doc/crossings.md")
+JOBS = 2
+
+BEGIN = "<!-- crossings results begin -->"
+END = "<!-- crossings results end -->"
+
+# bench, blocks it stands for, figures for the table
+BENCHES = [
+    ("chain", "deglitch and output (whole sequence)",
+     ["errors", "det_release_v", "bod_assert_us"]),
+    ("hysteresis", "divider and comparator",
+     ["hyst0_mv", "hyst8_mv", "hyst15_mv", "fall_mv", "rise_mv", "sweep_error_mv", "hyst_mv"]),
+    ("startup", "reference",
+     ["iref_na", "iref_slow_na", "settle_1us_pct", "settle_100ms_pct", "startup_na", "settle_error_pct"]),
+    ("release", "detector",
+     ["det_early_ratio", "det_delay_us", "delay_us"]),
+    ("held_1ms", "detector (nominal, no mismatch)",
+     ["resetn_max_ratio", "det_max_ratio", "nx_min_v", "v0p6_hold_na"]),
+]
+
+# name, configuration, corner, vdd, temp, v0p6, MOS, passives
+CASES = [
+    ("ss_70c_1v32", "birail", "slow", 1.32, 70, 0.60, "ss", "wcs"),
+    ("ss_70c_1v08", "birail", "slow", 1.08, 70, 0.60, "ss", "wcs"),
+    ("ff_0c_1v08", "birail", "fast", 1.08, 0, 0.66, "ff", "bcs"),
+    ("ff_70c_1v08", "birail", "fast", 1.08, 70, 0.66, "ff", "bcs"),
+    ("ss_bcs_0c_1v08", "passives", "ss_bcs", 1.08, 0, 0.60, "ss", "bcs"),
+    ("ss_bcs_70c_1v08", "passives", "ss_bcs", 1.08, 70, 0.60, "ss", "bcs"),
+    ("ff_wcs_0c_1v32", "passives", "ff_wcs", 1.32, 0, 0.66, "ff", "wcs"),
+    ("ff_wcs_70c_1v32", "passives", "ff_wcs", 1.32, 70, 0.66, "ff", "wcs"),
+]
+
+# MOS corner against the opposite passives, each at the MOS corner's own supplies
+PASSIVE_CORNERS = [
+    {"name": "ss_bcs", "process": "ss", "vdd": 1.08, "temp": 0, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"v0p6": 0.60}},
+    {"name": "ff_wcs", "process": "ff", "vdd": 1.32, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"v0p6": 0.66}},
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LOG_FIGURE = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
+LOG_TROUBLE = re.compile(r"void:|check failed:|^error|^warning|timestep too small|aborted|singular|fallback|"
+                         r"no convergence", re.IGNORECASE)
+LOG_ABORT = re.compile(r"doAnalyses|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
+# TOML out
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise TypeError(f"no TOML form for {value!r}")
+
+
+def toml_table(header, table):
+    lines = [header]
+    lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_passives_config(config, limits):
+    parts = [f"kind = {toml_value(limits['kind'])}\nkit = {toml_value(limits['kit'])}\n"]
+    parts += [toml_table("[[corner]]", corner) for corner in PASSIVE_CORNERS]
+    parts.append(toml_table("[library]", config["library"]))
+    parts.append(toml_table("[spice]", config["spice"]))
+    parts += [toml_table("[[bench]]", bench) for bench in config["bench"]]
+    PASSIVES_CONFIG.write_text("# MOS corners against the opposite passives, from " + CONFIG + "\n\n"
+                               + "\n".join(parts))
+    check = subprocess.run(["signoff", "validate", str(PASSIVES_CONFIG)], capture_output=True, text=True)
+    if check.returncode != 0:
+        sys.exit(f"{PASSIVES_CONFIG} is not valid:\n{check.stdout}{check.stderr}")
+
+
+# rows
+
+def rows_for(bench, config, limits):
+    rows = []
+    for row in limits.get("spec", []) + config.get("spec", []):
+        if not row["figure"].startswith(bench + "."):
+            continue
+        rows.append(row)
+    return rows
+
+
+def applies(row, case):
+    """A row pinned by corners and at to one crossing holds there alone; tt-only rows hold nowhere here."""
+    corners = row.get("corners")
+    if corners == ["tt"]:
+        return False
+    pinned = row.get("at")
+    if not pinned:
+        return True
+    if corners and case[2] not in corners:
+        return False
+    for name, value in (("vdd", case[3]), ("temp", case[4])):
+        allowed = pinned.get(name)
+        if allowed is None:
+            continue
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        if not any(abs(float(item) - value) < 1e-9 for item in allowed):
+            return False
+    return True
+
+
+def judge(row, value):
+    if value is None:
+        return "missed", "no figure"
+    low, high = row.get("min"), row.get("max")
+    if low is not None and value < low:
+        return "missed", f"below {low:g}"
+    if high is not None and value > high:
+        return "missed", f"above {high:g}"
+    if high is not None and low is None and value < 0:
+        return "missed", "negative against a lone max"
+    return "met", ""
+
+
+def signoff_verdict(result, name):
+    for line in result["signoff_rows"]:
+        match = re.match(rf"row {re.escape(name)}, ([^:]+?)(?: on the \w+)?:", line)
+        if match:
+            return match.group(1)
+    return None
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    unit = {"us": "µs"}.get(unit, unit)
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "max" in row:
+        text = f"≤ {row['max']:g}"
+    else:
+        text = f"≥ {row['min']:g}"
+    return f"{text} {unit}".strip()
+
+
+# runs
+
+def command_for(case, bench):
+    name, config, corner, vdd, temp = case[:5]
+    path = CONFIG if config == "birail" else str(PASSIVES_CONFIG)
+    command = ["signoff", "sim", path, bench, "--corner", corner, "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
+               "--schematic", "-j", "1", "--out", str(OUT / name / bench)]
+    # one nominal run: the held rows ask for 20 samples, and --samples 0 leaves them out but still runs the deck
+    if bench == "held_1ms":
+        command[-2:-2] = ["--samples", "0"]
+    return command
+
+
+def parse_run(case, bench, stdout, returncode, seconds):
+    result = {"case": case[0], "bench": bench, "returncode": returncode, "wall_s": round(seconds, 1),
+              "figures": {}, "signoff_rows": [], "trouble": [], "notes": [], "log": None, "cpu_s": None,
+              "aborted": False, "ranges": {}}
+    for line in stdout.splitlines():
+        if line.startswith(f"{bench} ") and ":" in line:
+            # a measure repeated in one run (the chain's three dropouts) shows as a range; keep its greatest
+            summary = line.split(":", 1)[1]
+            for key, low, high in re.findall(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?(?=,|\s|$)",
+                                             summary):
+                result["figures"][key] = float(high or low)
+                if high and float(high) != float(low):
+                    result["ranges"][key] = (float(low), float(high))
+        elif line.startswith("row "):
+            result["signoff_rows"].append(line.strip())
+        elif line.lower().startswith("note") or "fail" in line.lower() or "error" in line.lower():
+            result["notes"].append(line.strip())
+
+    logs = sorted((OUT / case[0] / bench / "spec" / bench).glob("*/run.log"))
+    if logs:
+        log = logs[0]
+        result["log"] = str(log)
+        for line in log.read_text(errors="replace").splitlines():
+            match = LOG_FIGURE.match(line.strip())
+            if match and match.group(1) not in result["figures"]:
+                result["figures"][match.group(1)] = float(match.group(2))
+            if not match and LOG_TROUBLE.search(line.strip()) and line.strip() not in result["trouble"]:
+                result["trouble"].append(line.strip())
+            if LOG_ABORT.search(line):
+                result["aborted"] = True
+            if line.startswith("Total analysis time"):
+                result["cpu_s"] = float(line.split("=")[1])
+    else:
+        result["trouble"].append("no run.log was written")
+    result["void"] = (returncode != 0 or result["aborted"] or not logs
+                      or any("not measured" in row for row in result["signoff_rows"]))
+    return result
+
+
+def run_case(case, bench):
+    command = command_for(case, bench)
+    folder = OUT / case[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    process = subprocess.run(command, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (folder / f"{bench}.out").write_text(shlex.join(command) + "\n\n" + process.stdout + process.stderr)
+    result = parse_run(case, bench, process.stdout + process.stderr, process.returncode, seconds)
+    result["command"] = shlex.join(command)
+    print(f"{case[0]} {bench}: exit {process.returncode}, {seconds:.0f} s", flush=True)
+    return result
+
+
+# git state of the cells
+
+def cells_state():
+    status = subprocess.run(["git", "status", "--short", "cells/"], capture_output=True, text=True).stdout
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    digests, netlists = {}, {}
+    for path in sorted(pathlib.Path("cells").glob("*.spice")):
+        text = path.read_text()
+        digests[path.name] = hashlib.sha256(text.encode()).hexdigest()[:12]
+        netlists[path.name] = hashlib.sha256(netlist_only(text).encode()).hexdigest()[:12]
+    stat = subprocess.run(["git", "diff", "--stat", "cells/"], capture_output=True, text=True).stdout
+    return {"status": status.rstrip(), "stat": stat.rstrip(), "head": head, "digests": digests,
+            "netlists": netlists}
+
+
+def netlist_only(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(" ".join(line.split()))
+    return "\n".join(lines)
+
+
+# document
+
+def number(value):
+    if value is None:
+        return "none"
+    if value == 0:
+        return "0"
+    if abs(value) < 1e-3 or abs(value) >= 1e5:
+        return f"{value:.3g}"
+    return f"{value:.4g}"
+
+
+def shown(result, key):
+    if key in result["ranges"]:
+        low, high = result["ranges"][key]
+        return f"{number(low)} to {number(high)}"
+    return number(result["figures"][key])
+
+
+def case_label(case):
+    name, config, corner, vdd, temp, v0p6, mos, passives = case
+    return f"{mos} MOS, {passives} passives, {temp:g} °C, {vdd:g} V"
+
+
+def results_block(started, finished, results, config, limits, state_before, state_after, again=False):
+    lines = [BEGIN, "", "## Run", ""]
+    lines.append(f"The run started {started} and ended {finished} (UTC), with `make crossings` "
+                 f"(`python3 benches/crossings.py`). Each case below is one `signoff sim` call for one bench, "
+                 f"at most {JOBS} at a time with `-j 1`, and every figure is schematic.")
+    lines += ["", f"The tree was at commit {state_before['head']}. `git status --short cells/` printed:", ""]
+    lines += ["```", state_before["status"] or "(nothing)", "```", "", "and `git diff --stat cells/`:", ""]
+    lines += ["```", state_before["stat"] or "(nothing)", "```", ""]
+    changed = [name for name in state_before["digests"]
+               if state_before["digests"][name] != state_after["digests"].get(name)]
+    changed += [name for name in state_after["digests"] if name not in state_before["digests"]]
+    netlists_before = state_before.get("netlists", {})
+    netlists_after = state_after.get("netlists", {})
+    in_comments = [name for name in changed
+                   if name in netlists_before and netlists_before[name] == netlists_after.get(name)]
+    in_netlist = [name for name in changed if name not in in_comments]
+    if in_netlist:
+        lines.append("These cells changed while the cases ran, so the runs did not all see the same netlist: "
+                     + ", ".join(in_netlist) + ".")
+    if in_comments:
+        lines.append("These cells changed in their comments alone while the cases ran, so every run saw the "
+                     "same netlist: " + ", ".join(in_comments) + ".")
+    if not changed:
+        lines.append("No file under cells/ changed between the first and the last case.")
+    if again:
+        lines.append("")
+        lines.append("The tables were written again from the run's logs with `python3 benches/crossings.py --report`, "
+                     "against the rows of the configuration and limits as they stand at that time.")
+    lines += ["", "| case | corner | V1P2 | temperature | V0P6 | MOS | res, cap | configuration |",
+              "|---|---|---|---|---|---|---|---|"]
+    for case in CASES:
+        name, configuration, corner, vdd, temp, v0p6, mos, passives = case
+        path = CONFIG if configuration == "birail" else str(PASSIVES_CONFIG)
+        lines.append(f"| {name} | {corner} | {vdd:.2f} V | {temp:g} °C | {v0p6:.2f} V | {mos} | {passives} | {path} |")
+    lines += ["", "The commands of the first case on each configuration, and of held_1ms:", "", "```"]
+    for key in [(CASES[0][0], "chain"), (CASES[4][0], "chain"), (CASES[0][0], "held_1ms")]:
+        lines.append(results[key]["command"])
+    lines += ["```", ""]
+
+    misses = []
+    for bench, blocks, columns in BENCHES:
+        rows = rows_for(bench, config, limits)
+        judged = [row for row in rows if any(applies(row, case) for case in CASES)]
+        skipped = [row["name"] for row in rows if row.get("corners") == ["tt"]]
+        lines += [f"## {bench}", "", f"Stands for: {blocks}."]
+        if skipped:
+            lines.append("Left out, because the row holds at tt alone: " + ", ".join(skipped) + ".")
+        lines.append("")
+        header = ["case"] + columns + [f"{row['name']} ({limit_text(row)})" for row in judged] + ["ngspice s"]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for case in CASES:
+            result = results[(case[0], bench)]
+            cells = [case[0]] + [number(result["figures"].get(column)) for column in columns]
+            for row in judged:
+                if not applies(row, case):
+                    cells.append("not its crossing")
+                    continue
+                figure = row["figure"].split(".", 1)[1]
+                value = result["figures"].get(figure)
+                verdict, why = judge(row, value)
+                if result["void"]:
+                    verdict, why = "missed", "run failed"
+                said = signoff_verdict(result, row["name"])
+                if said and (said == "met") != (verdict == "met"):
+                    why = (why + ", " if why else "") + f"signoff: {said}"
+                stretch = " (stretch)" if row.get("stretch") else ""
+                cells.append(verdict + stretch if not why else f"{verdict}{stretch}, {why}")
+                if verdict != "met":
+                    misses.append((case, bench, row, value, why, result))
+            cells.append(number(result["cpu_s"]))
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+
+    lines += ["## Misses and failed runs", ""]
+    failed = [result for result in results.values() if result["void"]]
+    if not misses and not failed:
+        lines += ["Every row was met at every crossing and every run finished.", ""]
+    for case, bench, row, value, why, result in misses:
+        if result["void"]:
+            continue
+        stretch = "stretch row " if row.get("stretch") else "row "
+        lines.append(f"- {case[0]} ({case_label(case)}), {bench}: {stretch}{row['name']} "
+                     f"({limit_text(row)}) missed, {row['figure']} = {number(value)} ({why}).")
+        for text in result["trouble"][:6]:
+            lines.append(f"  Log: `{text}`")
+    for result in failed:
+        case = next(case for case in CASES if case[0] == result["case"])
+        voided = [row["name"] for row in rows_for(result["bench"], config, limits) if applies(row, case)]
+        lines.append(f"- {case[0]} ({case_label(case)}), {result['bench']}: the run failed (signoff exit "
+                     f"{result['returncode']}{', ngspice aborted' if result['aborted'] else ''}), so the figures "
+                     f"it printed count for no row, and {' and '.join(voided)} "
+                     f"{'stand' if len(voided) > 1 else 'stands'} unmeasured there.")
+        said = [line for line in result["signoff_rows"] if "not measured" in line]
+        for text in (said + result["notes"] + result["trouble"])[:8]:
+            lines.append(f"  Log: `{text}`")
+    lines.append("")
+
+    lines += ["## Every printed value", "",
+              "Each run's measures as ngspice printed them (crossing times in seconds), beside the figures above.", ""]
+    for bench, blocks, columns in BENCHES:
+        lines += [f"{bench}:", ""]
+        for case in CASES:
+            result = results[(case[0], bench)]
+            extra = ", ".join(f"{key} = {shown(result, key)}" for key in result["figures"] if key not in columns)
+            lines.append(f"- {case[0]}: {extra or 'nothing else'}")
+        lines.append("")
+    lines.append(END)
+    return "\n".join(lines) + "\n"
+
+
+def write_doc(block):
+    if DOC.exists():
+        text = DOC.read_text()
+        if BEGIN in text and END in text:
+            head, rest = text.split(BEGIN, 1)
+            tail = rest.split(END, 1)[1]
+            DOC.write_text(head + block.rstrip("\n") + tail)
+            return
+    DOC.write_text("# Crossing runs\n\n" + block)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--one", nargs=2, metavar=("CASE", "BENCH"), help="run one case and print what was read")
+    parser.add_argument("--report", action="store_true", help="read the last run again and rewrite the document")
+    arguments = parser.parse_args()
+
+    os.chdir(ROOT)
+    OUT.mkdir(parents=True, exist_ok=True)
+    config = tomllib.loads(pathlib.Path(CONFIG).read_text())
+    limits = tomllib.loads(pathlib.Path(LIMITS).read_text())
+
+    if arguments.report:
+        record = json.loads((OUT / "results.json").read_text())
+        results = {}
+        for run in record["runs"]:
+            case = next(case for case in CASES if case[0] == run["case"])
+            text = (OUT / case[0] / f"{run['bench']}.out").read_text()
+            command, output = text.split("\n\n", 1)
+            result = parse_run(case, run["bench"], output, run["returncode"], run["wall_s"])
+            result["command"] = command
+            results[(case[0], run["bench"])] = result
+        write_doc(results_block(record["started"], record["finished"], results, config, limits,
+                                record["cells_before"], record["cells_after"], again=True))
+        return
+
+    write_passives_config(config, limits)
+    if arguments.one:
+        case = next(case for case in CASES if case[0] == arguments.one[0])
+        print(json.dumps(run_case(case, arguments.one[1]), indent=1))
+        return
+
+    state_before = cells_state()
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    jobs = [(case, bench) for bench, _, _ in BENCHES for case in CASES]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {pool.submit(run_case, case, bench): (case[0], bench) for case, bench in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    finished = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    state_after = cells_state()
+
+    (OUT / "results.json").write_text(json.dumps(
+        {"started": started, "finished": finished, "cells_before": state_before, "cells_after": state_after,
+         "runs": [results[key] for key in sorted(results)]}, indent=1))
+    write_doc(results_block(started, finished, results, config, limits, state_before, state_after))
+    failed = sum(result["void"] for result in results.values())
+    print(f"{len(results)} runs, {failed} failed; {DOC} written")
+
+
+if __name__ == "__main__":
+    main()
