@@ -1,5 +1,6 @@
 # birail: models, layouts, chain at typical, and the whole sign-off
 
+PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 VA := $(KIT)/libs.tech/verilog-a
 KIT_OSDI := $(KIT)/libs.tech/ngspice/osdi

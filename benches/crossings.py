@@ -21,7 +21,7 @@ LIMITS = "signoff/birail.limits.toml"
 OUT = pathlib.Path("build/crossings")
 PASSIVES_CONFIG = OUT / "passives.toml"
 DOC = pathlib.Path("doc/crossings.md")
-JOBS = 2
+JOBS = 3
 
 BEGIN = "<!-- crossings results begin -->"
 END = "<!-- crossings results end -->"
@@ -36,8 +36,10 @@ BENCHES = [
      ["iref_na", "iref_slow_na", "settle_1us_pct", "settle_100ms_pct", "startup_na", "settle_error_pct"]),
     ("release", "detector",
      ["det_early_ratio", "det_delay_us", "delay_us"]),
-    ("held_1ms", "detector (nominal, no mismatch)",
+    ("held_1ms", "detector (two mismatch samples)",
      ["resetn_max_ratio", "det_max_ratio", "nx_min_v", "v0p6_hold_na"]),
+    ("rejection", "deglitch filter and comparator pre-filter against V0P6 ripple",
+     ["trip_mv", "ripple_mv", "dip_mv", "width_ns", "resetn_min_ratio", "assert_us"]),
 ]
 
 # name, configuration, corner, vdd, temp, v0p6, MOS, passives
@@ -64,7 +66,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LOG_FIGURE = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
 LOG_TROUBLE = re.compile(r"void:|check failed:|^error|^warning|timestep too small|aborted|singular|fallback|"
                          r"no convergence", re.IGNORECASE)
-LOG_ABORT = re.compile(r"doAnalyses|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
 # TOML out
@@ -89,69 +90,66 @@ def toml_table(header, table):
     return "\n".join(lines) + "\n"
 
 
+# rows
+
+UNPINNED = ("corners", "reason", "at")
+
+
+def scratch_rows(config, limits):
+    rows = []
+    for row in limits.get("spec", []) + config.get("spec", []):
+        rows.append({key: value for key, value in row.items() if key not in UNPINNED})
+    return rows
+
+
 def write_passives_config(config, limits):
     parts = [f"kind = {toml_value(limits['kind'])}\nkit = {toml_value(limits['kit'])}\n"]
+    if "models" in limits:
+        parts.append(toml_table("[models]", limits["models"]))
     parts += [toml_table("[[corner]]", corner) for corner in PASSIVE_CORNERS]
     parts.append(toml_table("[library]", config["library"]))
     parts.append(toml_table("[spice]", config["spice"]))
     parts += [toml_table("[[bench]]", bench) for bench in config["bench"]]
-    PASSIVES_CONFIG.write_text("# MOS corners against the opposite passives, from " + CONFIG + "\n\n"
-                               + "\n".join(parts))
+    parts += [toml_table("[[spec]]", row) for row in scratch_rows(config, limits)]
+    PASSIVES_CONFIG.write_text("# MOS corners against the opposite passives, with the benches and rows of "
+                               + CONFIG + " and " + LIMITS + "\n\n" + "\n".join(parts))
     check = subprocess.run(["signoff", "validate", str(PASSIVES_CONFIG)], capture_output=True, text=True)
     if check.returncode != 0:
         sys.exit(f"{PASSIVES_CONFIG} is not valid:\n{check.stdout}{check.stderr}")
+    return check.stdout.strip()
 
 
-# rows
-
-def rows_for(bench, config, limits):
-    rows = []
-    for row in limits.get("spec", []) + config.get("spec", []):
-        if not row["figure"].startswith(bench + "."):
-            continue
-        rows.append(row)
-    return rows
+def case_rows(case, config, limits):
+    if case[1] == "birail":
+        return limits.get("spec", []) + config.get("spec", [])
+    return scratch_rows(config, limits)
 
 
-def applies(row, case):
-    """A row pinned by corners and at to one crossing holds there alone; tt-only rows hold nowhere here."""
-    corners = row.get("corners")
-    if corners == ["tt"]:
-        return False
-    pinned = row.get("at")
-    if not pinned:
-        return True
-    if corners and case[2] not in corners:
-        return False
-    for name, value in (("vdd", case[3]), ("temp", case[4])):
-        allowed = pinned.get(name)
-        if allowed is None:
-            continue
-        allowed = allowed if isinstance(allowed, list) else [allowed]
-        if not any(abs(float(item) - value) < 1e-9 for item in allowed):
-            return False
-    return True
+def bench_rows(bench, config, limits):
+    """Row names whose figure comes from the bench, in the order of the limits and the configuration."""
+    return [row["name"] for row in limits.get("spec", []) + config.get("spec", [])
+            if row["figure"].startswith(bench + ".")]
 
 
-def judge(row, value):
-    if value is None:
-        return "missed", "no figure"
-    low, high = row.get("min"), row.get("max")
-    if low is not None and value < low:
-        return "missed", f"below {low:g}"
-    if high is not None and value > high:
-        return "missed", f"above {high:g}"
-    if high is not None and low is None and value < 0:
-        return "missed", "negative against a lone max"
-    return "met", ""
-
-
-def signoff_verdict(result, name):
+def signoff_line(result, name):
     for line in result["signoff_rows"]:
-        match = re.match(rf"row {re.escape(name)}, ([^:]+?)(?: on the \w+)?:", line)
-        if match:
-            return match.group(1)
+        if line.startswith(f"row {name}, "):
+            return line
     return None
+
+
+def signoff_verdict(line):
+    return re.match(r"row [^,]+, (.+?)(?: on the \w+)?:", line).group(1)
+
+
+def silence_reason(row, result):
+    """Why signoff may have printed nothing for a row, from the row's own keys and the run."""
+    if result["returncode"] != 0:
+        return f"the run ended with exit {result['returncode']}"
+    bound = [f"{key} = {toml_value(row[key])}" for key in ("at", "corners") if key in row]
+    if bound:
+        return "the row carries " + " and ".join(bound)
+    return "signoff printed no line for the row"
 
 
 def limit_text(row):
@@ -173,22 +171,22 @@ def command_for(case, bench):
     path = CONFIG if config == "birail" else str(PASSIVES_CONFIG)
     command = ["signoff", "sim", path, bench, "--corner", corner, "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
                "--schematic", "-j", "1", "--out", str(OUT / name / bench)]
-    # one nominal run: the held rows ask for 20 samples, and --samples 0 leaves them out but still runs the deck
+    # two mismatch samples, the fewest that signoff takes: with --samples 0 it judges no sampled row
     if bench == "held_1ms":
-        command[-2:-2] = ["--samples", "0"]
+        command[-2:-2] = ["--samples", "2"]
     return command
 
 
 def parse_run(case, bench, stdout, returncode, seconds):
     result = {"case": case[0], "bench": bench, "returncode": returncode, "wall_s": round(seconds, 1),
               "figures": {}, "signoff_rows": [], "trouble": [], "notes": [], "log": None, "cpu_s": None,
-              "aborted": False, "ranges": {}}
+              "ranges": {}}
     for line in stdout.splitlines():
         if line.startswith(f"{bench} ") and ":" in line:
-            # a measure repeated in one run (the chain's three dropouts) shows as a range; keep its greatest
+            # a measure repeated in one run, or over the samples, shows as a range; keep its greatest
             summary = line.split(":", 1)[1]
-            for key, low, high in re.findall(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?(?=,|\s|$)",
-                                             summary):
+            for key, low, high in re.findall(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?"
+                                             rf"(?:\(sigma {NUMBER}\))?(?=,|\s|$)", summary):
                 result["figures"][key] = float(high or low)
                 if high and float(high) != float(low):
                     result["ranges"][key] = (float(low), float(high))
@@ -201,20 +199,21 @@ def parse_run(case, bench, stdout, returncode, seconds):
     if logs:
         log = logs[0]
         result["log"] = str(log)
-        for line in log.read_text(errors="replace").splitlines():
-            match = LOG_FIGURE.match(line.strip())
-            if match and match.group(1) not in result["figures"]:
-                result["figures"][match.group(1)] = float(match.group(2))
-            if not match and LOG_TROUBLE.search(line.strip()) and line.strip() not in result["trouble"]:
-                result["trouble"].append(line.strip())
-            if LOG_ABORT.search(line):
-                result["aborted"] = True
-            if line.startswith("Total analysis time"):
-                result["cpu_s"] = float(line.split("=")[1])
+        cpu = 0.0
+        for path in logs:
+            for line in path.read_text(errors="replace").splitlines():
+                match = LOG_FIGURE.match(line.strip())
+                if match and match.group(1) not in result["figures"]:
+                    result["figures"][match.group(1)] = float(match.group(2))
+                if not match and LOG_TROUBLE.search(line.strip()) and line.strip() not in result["trouble"]:
+                    result["trouble"].append(line.strip())
+                if line.startswith("Total analysis time"):
+                    cpu += float(line.split("=")[1])
+        result["cpu_s"] = cpu
     else:
         result["trouble"].append("no run.log was written")
-    result["void"] = (returncode != 0 or result["aborted"] or not logs
-                      or any("not measured" in row for row in result["signoff_rows"]))
+    result["failed"] = (returncode != 0 or not result["signoff_rows"] and not result["figures"]
+                        or any(signoff_verdict(line) not in ("met", "missed") for line in result["signoff_rows"]))
     return result
 
 
@@ -269,6 +268,8 @@ def number(value):
 
 
 def shown(result, key):
+    if key not in result["figures"]:
+        return "none"
     if key in result["ranges"]:
         low, high = result["ranges"][key]
         return f"{number(low)} to {number(high)}"
@@ -307,7 +308,7 @@ def results_block(started, finished, results, config, limits, state_before, stat
     if again:
         lines.append("")
         lines.append("The tables were written again from the run's logs with `python3 benches/crossings.py --report`, "
-                     "against the rows of the configuration and limits as they stand at that time.")
+                     "so the verdicts are the lines signoff printed in that run.")
     lines += ["", "| case | corner | V1P2 | temperature | V0P6 | MOS | res, cap | configuration |",
               "|---|---|---|---|---|---|---|---|"]
     for case in CASES:
@@ -319,63 +320,58 @@ def results_block(started, finished, results, config, limits, state_before, stat
         lines.append(results[key]["command"])
     lines += ["```", ""]
 
-    misses = []
+    silent = []
+    by_name = {row["name"]: row for row in limits.get("spec", []) + config.get("spec", [])}
     for bench, blocks, columns in BENCHES:
-        rows = rows_for(bench, config, limits)
-        judged = [row for row in rows if any(applies(row, case) for case in CASES)]
-        skipped = [row["name"] for row in rows if row.get("corners") == ["tt"]]
-        lines += [f"## {bench}", "", f"Stands for: {blocks}."]
-        if skipped:
-            lines.append("Left out, because the row holds at tt alone: " + ", ".join(skipped) + ".")
-        lines.append("")
-        header = ["case"] + columns + [f"{row['name']} ({limit_text(row)})" for row in judged] + ["ngspice s"]
+        names = bench_rows(bench, config, limits)
+        lines += [f"## {bench}", "", f"Stands for: {blocks}.", ""]
+        header = ["case"] + columns + [f"{name} ({limit_text(by_name[name])})" for name in names] + ["ngspice s"]
         lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
         for case in CASES:
             result = results[(case[0], bench)]
-            cells = [case[0]] + [number(result["figures"].get(column)) for column in columns]
-            for row in judged:
-                if not applies(row, case):
-                    cells.append("not its crossing")
+            cells = [case[0]] + [shown(result, column) for column in columns]
+            rows = {row["name"]: row for row in case_rows(case, config, limits)}
+            for name in names:
+                line = signoff_line(result, name)
+                if line is None:
+                    cells.append("no verdict from signoff")
+                    silent.append((case, bench, name, silence_reason(rows[name], result), result))
                     continue
-                figure = row["figure"].split(".", 1)[1]
-                value = result["figures"].get(figure)
-                verdict, why = judge(row, value)
-                if result["void"]:
-                    verdict, why = "missed", "run failed"
-                said = signoff_verdict(result, row["name"])
-                if said and (said == "met") != (verdict == "met"):
-                    why = (why + ", " if why else "") + f"signoff: {said}"
-                stretch = " (stretch)" if row.get("stretch") else ""
-                cells.append(verdict + stretch if not why else f"{verdict}{stretch}, {why}")
-                if verdict != "met":
-                    misses.append((case, bench, row, value, why, result))
+                stretch = " (stretch)" if by_name[name].get("stretch") else ""
+                cells.append(signoff_verdict(line) + stretch)
             cells.append(number(result["cpu_s"]))
             lines.append("| " + " | ".join(cells) + " |")
         lines.append("")
 
-    lines += ["## Misses and failed runs", ""]
-    failed = [result for result in results.values() if result["void"]]
-    if not misses and not failed:
-        lines += ["Every row was met at every crossing and every run finished.", ""]
-    for case, bench, row, value, why, result in misses:
-        if result["void"]:
-            continue
-        stretch = "stretch row " if row.get("stretch") else "row "
-        lines.append(f"- {case[0]} ({case_label(case)}), {bench}: {stretch}{row['name']} "
-                     f"({limit_text(row)}) missed, {row['figure']} = {number(value)} ({why}).")
-        for text in result["trouble"][:6]:
-            lines.append(f"  Log: `{text}`")
-    for result in failed:
-        case = next(case for case in CASES if case[0] == result["case"])
-        voided = [row["name"] for row in rows_for(result["bench"], config, limits) if applies(row, case)]
-        lines.append(f"- {case[0]} ({case_label(case)}), {result['bench']}: the run failed (signoff exit "
-                     f"{result['returncode']}{', ngspice aborted' if result['aborted'] else ''}), so the figures "
-                     f"it printed count for no row, and {' and '.join(voided)} "
-                     f"{'stand' if len(voided) > 1 else 'stands'} unmeasured there.")
-        said = [line for line in result["signoff_rows"] if "not measured" in line]
-        for text in (said + result["notes"] + result["trouble"])[:8]:
-            lines.append(f"  Log: `{text}`")
+    lines += ["## Misses and failed runs", "",
+              "Each line below is quoted from what `signoff sim` printed for the case.", ""]
+    troubled = 0
+    for bench, _, _ in BENCHES:
+        for case in CASES:
+            result = results[(case[0], bench)]
+            said = [line for line in result["signoff_rows"] if signoff_verdict(line) != "met"]
+            if not said and not result["failed"]:
+                continue
+            troubled += 1
+            state = f"signoff exit {result['returncode']}" + (", failed run" if result["failed"] else "")
+            lines.append(f"- {case[0]} ({case_label(case)}), {bench} ({state}):")
+            for line in said:
+                lines.append(f"  `{line}`")
+            if result["failed"]:
+                for text in (result["notes"] + result["trouble"])[:8]:
+                    lines.append(f"  Log: `{text}`")
+    if not troubled:
+        lines.append("Signoff printed no miss, and every run finished.")
     lines.append("")
+
+    if silent:
+        lines += ["## Rows with no verdict", "",
+                  "Signoff printed no line for these rows at these cases, so their figures stand here unjudged.", ""]
+        for case, bench, name, reason, result in silent:
+            figure = by_name[name]["figure"].split(".", 1)[1]
+            value = shown(result, figure) if figure in result["figures"] else "not printed"
+            lines.append(f"- {case[0]}, {name}: {figure} = {value}, no verdict from signoff ({reason}).")
+        lines.append("")
 
     lines += ["## Every printed value", "",
               "Each run's measures as ngspice printed them (crossing times in seconds), beside the figures above.", ""]
@@ -447,7 +443,7 @@ def main():
         {"started": started, "finished": finished, "cells_before": state_before, "cells_after": state_after,
          "runs": [results[key] for key in sorted(results)]}, indent=1))
     write_doc(results_block(started, finished, results, config, limits, state_before, state_after))
-    failed = sum(result["void"] for result in results.values())
+    failed = sum(result["failed"] for result in results.values())
     print(f"{len(results)} runs, {failed} failed; {DOC} written")
 
 

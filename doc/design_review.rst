@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3.
+The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3. The layout plan
+got a review of its own, whose cases are L1 to L5.
 Each finding below names the failing case, how serious it is, what was changed, and the bench or row
 that now covers it. Figures are schematic, at tt unless a corner is named, from the sign-off run named in the README
 (``signoff run signoff/birail.toml`` in CI, 2026-12-25). Figures that a bench prints but no row holds
@@ -20,7 +21,7 @@ come from the logs of the same run.
      - The held benches keep V0P6 at 0, so the brown-out path holds RESETN low on its own and a detector that leaks over, or a bad mismatch sample, passes both reset-held rows.
      - serious
      - The held benches also print det_max_ratio (DET_OK / V1P2), nx_min_v and the V0P6 hold current, and the project's own rows hold det_max_ratio to 0.1. The chain bench checks RESETN, DET_OK and BOD_OK each while V0P6 is absent.
-     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio at most 2.4e-7 over the 20 samples and 1.8e-7 at tt. Chain counts each signal. The planted detector fault (MPG gated from NZ) is not built yet and is listed.
+     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio at most 2.4e-7 over the 20 samples and 1.8e-7 at tt. Chain counts each signal. The planted detector faults of signoff/detector.toml (L3) fail detector_held and detector_nx_held.
    * - R2
      - V1P2 through 10 Ω into 2.3 nF attenuates the 10 MHz ripple to 57 % and stretches V0P6's 1 ns edges to 44 ns, so rejection would be signed off on a weaker disturbance.
      - serious
@@ -45,7 +46,7 @@ come from the logs of the same run.
      - An input-inverter PMOS with its well on V0P6 clamps NX near 0.79 V and feeds 0.62 µA from V1P2 into V0P6.
      - serious
      - The PMOS sits in a well tied to NX.
-     - Held benches: nx_min_v 1.036 V and v0p6_hold_na 0.14 nA at tt on the 100 ms ramp; over the 20 samples of the 1 ms ramp, nx_min_v at least 0.88 V (slow) and v0p6_hold_na at most 0.96 nA (fast).
+     - Held benches: «R6_HELD». The drawn detector puts the well on nx, and the planted layout fault that ties it to V0P6 is caught by lvs in signoff/detector.toml.
    * - R7
      - A release bench that starts with V1P2 up lets the latch start from any operating point; the release budget left out the detector.
      - minor
@@ -94,10 +95,35 @@ come from the logs of the same run.
    * - C2
      - The drawn comparator gets no DRC, LVS or extracted simulation, and RESETN is never simulated with extracted blocks in the chain.
      - serious
-     - Not built yet: the comparator gets its own configuration of kind analog with extracted trip and hysteresis rows, and the held and release benches run with both extracted blocks.
-     - Listed in signoff/pending under the layout items.
+     - The comparator has its own configuration of kind analog (signoff/comparator.toml) with DRC, LVS and the extracted row comparator_hysteresis. In signoff/birail.toml the detector and comparator carry their layout keys, so every row of the macro, the chain and the held and release benches among them, simulates both extracted netlists.
+     - comparator_hysteresis: «CMP_HYST». Every row of signoff/birail.toml, extracted detector and comparator.
    * - C3
      - A VREF that settles after V1P2 lets the comparator report a healthy rail while V0P6 is below the trip.
      - serious
      - The port table requires VREF to be within its range whenever V1P2 is above 0.8 V, including after a dropout. The macro has no VREF monitor, so a chip that derives VREF from V1P2 must meet that itself.
      - README port table. No bench drives a late VREF.
+   * - L1
+     - The comparator's load stacks came from one subcircuit with a width parameter, and netgen flattens such a subcircuit with its default width, so LVS would never compare the 1.25 width ratio that sets the hysteresis.
+     - serious
+     - Three unparameterised stacks with literal widths (birail_comparator_diode8, birail_comparator_cross8 and birail_comparator_gain8). The schematic hysteresis bench at tt gave the same figures before and after (hyst0_mv 22.25, hyst8_mv 23.5 and hyst15_mv 25.25, ``signoff sim signoff/birail.toml hysteresis --corner tt``, 2026-12-25).
+     - lvs in signoff/comparator.toml: «CMP_LVS».
+   * - L2
+     - benches/healthy.inc sets initial guesses on inner nets that the layout did not label. Under a planted fault signoff keeps only labelled nets, and ngspice ignores a guess on a missing node, so a slow sweep could fall back to the state of design note 13.
+     - serious
+     - Every net that a bench probes or that benches/healthy.inc names is labelled on metal in the top cell of its block, under its schematic name.
+     - tests/test_labels.py reads both GDS files against every inner net that benches/\*.inc and benches/\*.sp name; the planted faults of signoff/detector.toml run with the labels.
+   * - L3
+     - A detector fault made in the schematic alone is invisible to the macro's rows once the layout key is set, and a gate swap aimed at lvs repeats signoff's own general case.
+     - serious
+     - The detector's circuit faults are made in cells/birail_detector.spice and layout/detector.py alike, and ``build`` remakes the GDS. MPG gated from NZ, the planned slip, leaves DET_OK low, so it is caught by the project's row detector_nx_held on NX, and MPG feeding NZ in place of NX is caught by detector_held (design note 17). The layout fault is special to this design: the input-inverter well tied to V0P6, caught by lvs.
+     - faults in signoff/detector.toml: «DET_FAULTS».
+   * - L4
+     - The kit's LU.b passes an N+ area that only touches the 20 µm zone around a tie, while the rule covers every part of the area.
+     - serious
+     - layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted substrate tie, in both GDS files, and runs in ``make check``. A 'tool:' row in signoff/pending says why it stands in.
+     - Known-answer tests in tests/test_latchup.py (25 µm fails, 15 µm passes, a 30 µm strip whose end touches the zone fails, a missing or garbled GDS fails); «LATCHUP».
+   * - L5
+     - Magic's SG13G2 extraction gives no NWell-to-substrate capacitance, and the drawn detector drops the 3 fF that covered the input-inverter well.
+     - minor
+     - The drawn blocks are whole subcircuits without wire-load estimates. Design note 14 compares NX's extracted capacitance (5.85 fF of wiring, ``signoff extract signoff/detector.toml``, 2026-12-25) with the estimate, and shows that about 6 fF more for the missing well moves NX by at most 15 mV.
+     - detector_held and detector_nx_held, extracted, at every corner: «DET_HELD».

@@ -19,31 +19,36 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 
 ## Results
 
-Schematic figures from `signoff run signoff/birail.toml` in the CI run (`bash .ci/run`) on a clean clone, 2026-12-25, on the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives) corners. No block is drawn yet, so nothing here is extracted. Each cell is the worst value at that corner; a range covers every mismatch sample and every supply and temperature of the row.
+Figures from the CI run (`bash .ci/run`) on a clean clone, «CI_DATE», which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml. The corners are the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives). In every row of the macro the detector and the comparator are simulated as extracted from their layouts (capacitance only), and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. The two rows of the drawn blocks' own configurations simulate the extracted block alone. Each cell is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of the row.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| main_typical: failed checks of the chain | 0 | 0 | | |
-| main_corners: failed checks of the chain | 0 | 0 | 0 | 0 |
-| reset_held_1ms: RESETN / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 1.4e-7 | 9.9e-9 | 6.0e-6 |
-| reset_held_100ms: RESETN / V1P2, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.7e-9 | 5.2e-6 |
-| detector_held_1ms: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 2.4e-7 | 3.2e-8 | 8.9e-6 |
-| detector_held_100ms: DET_OK / V1P2, 100 ms ramp | ≤ 0.1 | 1.8e-7 | 8.0e-9 | 7.3e-6 |
-| release: V0P6 settled to RESETN high | ≤ 200 µs (50 µs stretch) | 14.7 µs | 23.0 µs | 7.6 µs |
-| release_after_100ms: the same after a 100 ms V1P2 ramp | ≤ 200 µs | 10.0 µs | 16.8 µs | 2.6 µs |
-| trip_trimmed: 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 496.9 to 502.6 mV | 496.9 to 503.1 mV | 497.6 to 502.6 mV |
-| trip_untrimmed (stretch): the same at code 8 | 475 to 525 mV | 490.9 to 509.9 mV | 488.4 to 509.9 mV | 492.4 to 510.1 mV |
-| hysteresis: codes 0, 8 and 15, the farthest from 25 mV | 15 to 35 mV | 22.2 mV | 23.0 mV | 21.5 mV |
-| rejection_ripple: least RESETN / V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 |
-| rejection_assert: sustained dip to RESETN low | ≤ 30 µs | 13.6 µs | 19.1 µs | 8.6 µs |
-| quiescent: both rails, reset released | ≤ 0.4 µA | 0.170 µA | | |
-| startup: reference current 100 µs after each ramp, against settled | ≤ 10 % | 0.00011 % | 0.0011 % | 0.00007 % |
-| reference_running: settled reference current, both ramps | 12 to 32 nA | 18.7 nA | 12.7 nA | 30.0 nA |
-| model_agreement | ≤ 3 mV | not built | | |
+«MACRO_ROWS»
 
-Four slow samples of held_1ms reached their operating point at t = 0 through ngspice's transient fallback, which signoff notes. With both rails at 0 V there, their logs show every node at 0 V but VREF.
+The drawn blocks, each in its own configuration:
 
-The full table with every value is written to `build/signoff/birail/spec/table.md` by each run.
+| configuration | check or row | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+«BLOCK_ROWS»
+
+«RESULT_NOTES»
+
+The specification holds reset held and release after extraction, which the macro's rows meet with both drawn blocks extracted. It holds trip, hysteresis, rejection and quiescent current on the schematic, and the macro's rows meet those with the detector and comparator extracted as well, since signoff/birail.toml has no schematic-only run of them. The full table with every value is written to `build/signoff/birail/spec/table.md` by each run.
+
+## Layout
+
+The detector and the comparator are drawn by one KLayout script each (layout/detector.py, layout/comparator.py), which places the kit's SG13_dev PCells and draws plain wires. `make gds` writes build/gds/birail_detector.gds and build/gds/birail_comparator.gds, and `make png` the two pictures below. Every port and every inner net that a bench probes or that benches/healthy.inc names is labelled on metal in the top cell, under its schematic name, and tests/test_labels.py checks this against both GDS files.
+
+| block | size | notes |
+|---|---|---|
+| detector | «DET_AREA» µm² | one row of devices under a two-layer channel. xmp1 sits alone in an n-well tied to nx, the other PMOS share a well on V1P2. CCOUPLE (6 × 6 µm) has its bottom plate on V1P2 and sits above xmp1 to keep the nx track short |
+| comparator | «CMP_AREA» µm² | the input pair as a cross-quad of 2.5 µm units (ABBA over BAAB) with shorted dummies at the ends, the load stacks in the order diodea, crossb, crossa, diodeb so that na and nb see the same neighbours, CTAP (18.2 × 18.2 µm) inside the cell |
+
+Both blocks are ringed by a substrate tie. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted tie («LATCHUP», limit 20 µm), because the kit's LU.b passes an area that only touches the 20 µm zone. The wide-metal spacing rules are run by signoff's drc with the specification's values.
+
+![detector layout](doc/layout-detector.png)
+
+![comparator layout](doc/layout-comparator.png)
 
 ## Ports
 
@@ -69,29 +74,55 @@ The tt figures in this table come from the CI run named under Results: DET_OK ro
 
 The falling trip at V0P6 is (VREF + Vos − Vh/2) / r(code), where r runs from 133/160 at code 0 to 118/160 at code 15 in steps of 1/160 and Vh is the comparator's input hysteresis. Code 8 (r = 125/160) trips near 0.500 V.
 
+## Simulating birail in a chip
+
+The macro needs two transient options beyond the kit's recommended method=gear and reltol=1e-4: trtol=1 and chgtol=1e-20. Once the detector releases, NX keeps no DC path (MPG is off and the input inverter's well sits on NX), so its voltage is set by fA of leakage, and with ngspice's default truncation control the step grows right up to the latch flip and Newton then starts from a wild iterate. With the kit's options only, the plain power-up of benches/power_up.sp (V1P2 up in 1 ms, V0P6 from 0 to 0.6 V in 100 µs from 1.5 ms) stopped with "Timestep too small" at 1.55 ms at tt and at 1.59 ms at fast. trtol=1 alone ran it through at all three corners (design note 30). The Schmitt trigger's flips also want abstol=1e-14, a 10 fA current tolerance, in long runs, because the brown-out path runs on a few nA at slow (design notes 5 and 26). Here the chain, hysteresis and quiescent decks set it themselves, and a chip-level run through a release or a brown-out should set it too (design note 31).
+
+| option | value | why |
+|---|---|---|
+| method | gear | the kit's recommendation for SG13G2 MOS |
+| reltol | 1e-4 | the kit's recommendation |
+| trtol | 1 | shortens the step ahead of the detector's flip, where NX floats |
+| chgtol | 1e-20 | makes every small capacitor count in the truncation error |
+| abstol | 1e-14 | the nA branches at slow, at the Schmitt trigger's flips |
+
+The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the end of the run, at every corner.
+
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file; `birail.spice` is the top level. `birail_divider.spice` is generated by `gen_divider.py`; the others are hand-written |
-| benches/ | ngspice decks, one per bench, `fixture.inc` with the supplies, VREF, TRIM and RESETN load, and `healthy.inc` with the initial guesses for DC runs that start with the rails up (design note 13) |
+| layout/ | the layout scripts of the two drawn blocks, the latch-up check (`latchup.py`) and the PNG script (`plot.py`) |
+| benches/ | ngspice decks, one per bench, `fixture.inc` with the supplies, VREF, TRIM and RESETN load, `healthy.inc` with the initial guesses for DC runs that start with the rails up (design note 13), and `crossings.py`, which runs the crossings |
 | model/ | the trim program (`trim.py`), the divider's ratio table and the trim bench (`trim_bench.py`) |
-| signoff/ | `birail.toml`, the locked limits and `pending` |
-| tests/ | unit tests of the trim program and the divider generator; inputs in tests/cases |
-| doc/ | the design review table and the design notes |
+| signoff/ | `birail.toml`, `detector.toml` and `comparator.toml`, the locked limits they include, and `pending` |
+| tests/ | unit tests of the trim program, the divider generator, the latch-up check and the layout labels; inputs in tests/cases, planted faults in tests/faults |
+| doc/ | the design review table, the design notes, the crossing record and the layout pictures |
 
 ## Commands
 
-`make` compiles the kit's PSP103 and r3_cmc Verilog-A with OpenVAF into build/osdi and runs the chain bench at typical. `make check` is what CI runs (`bash .ci/run`): the OpenVAF build, the unit tests, the list in signoff/pending and the whole sign-off.
+| command | what it does |
+|---|---|
+| `make` | compiles the kit's PSP103 and r3_cmc Verilog-A with OpenVAF into build/osdi, builds both GDS files and runs the chain bench at typical |
+| `make osdi` | the OpenVAF build, compared byte for byte with the kit's shipped psp103.osdi and r3_cmc.osdi, and failing where they differ |
+| `make gds`, `make png` | the two layouts, and their pictures in doc/ |
+| `make latchup` | layout/latchup.py on both GDS files |
+| `make crossings` | each block's shortest bench at the crossings, written to doc/crossings.md (outside CI) |
+| `make check` | what CI runs (`bash .ci/run`): the OpenVAF build, both layouts, the unit tests, the latch-up check, the list in signoff/pending and `signoff run` on each configuration |
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: everything that fails is on signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Today signoff/birail.toml ends SIGNOFF OPEN, with everything that fails on signoff/pending, and signoff/detector.toml and signoff/comparator.toml end SIGNOFF PASS.
 
-The kit's models are used as the kit ships them compiled: signoff loads those before any OSDI file of the project's, and ngspice keeps the first model of a name, so the OpenVAF build is made but not simulated (a row of signoff/pending).
+signoff loads the kit's compiled models before any OSDI file of the project's. The OpenVAF build is byte for byte the kit's copy (the cmp in `make osdi`), so the models simulated are the ones built from source.
+
+## Crossings
+
+Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. «CROSSINGS_SUMMARY»
 
 ## What is not met or not built
 
-signoff/pending is the one list, and CI prints it. In short: the trip model, the model agreement row and `make trim` are not written; neither layout is drawn; the three planted faults, the datasheet and the crossing runs are not built. The specification also asks for our own script measuring LU.b and the wide-metal spacing; it is not written, because signoff's drc check runs the kit's deck, which holds both rules, and the project writes no check that signoff makes.
+signoff/pending is the one list, and CI prints it. In short: the trip model, the model agreement row, `make trim`, the comparator fault that moves a figure of the model, and the datasheet are not written. The specification also asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b and stands in for the kit's rule (a 'tool:' row), while the wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1175 s of wall time on 8 cores, against a target of 30 minutes; signoff's spec check took 1164 s of it. Of the 7717 s of CPU, the 480 trim runs took 6146 s and the three rejection runs 858 s, as their logs in that run print. Each bench prints its own CPU time.
+«CI_TIME»
