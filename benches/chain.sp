@@ -2,10 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-* Newton to 10 fA: the brown-out path runs on a few nA at slow, and with the default 1 pA the run
-* stopped at the Schmitt flip after the 0.44 V dip (design note 5)
-.option abstol=1e-14
-
 .param t0up={2m + v0p6*1m}
 
 * V1P2 ramps in 1 ms, then drops out for 1, 3 and 10 us at 3.4, 3.7 and 4.0 ms

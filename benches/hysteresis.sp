@@ -5,10 +5,6 @@
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
 .option rshunt=1e12
-
-* 10 fA current tolerance for the transient's Schmitt flip, which stopped at ss, 70 C and 1.08 V
-* with the default 1 pA
-.option abstol=1e-14
 .param vstart=0.53 vf1=0.503 vf2=0.497 vr1=0.522 vr2=0.528
 
 * Newton starts every operating point from the healthy state, the rising sweeps' too. Without it the

@@ -2,10 +2,6 @@
 .include ../cells/birail.spice
 .include fixture.inc
 
-* Newton to 10 fA: with the default 1 pA the run stopped at the Schmitt flip after release, once the
-* detector and comparator were extracted
-.option abstol=1e-14
-
 vv1 v1p2_src 0 pwl(0 0 100u {vdd})
 vv0 v0p6_src 0 pwl(0 0 200u 0 201u {v0p6})
 

@@ -20,7 +20,11 @@ TRIM_TEMP = 27
 
 # every sweep runs down from the healthy side in 0.25 mV steps
 SWEEP_FROM, SWEEP_TO, SWEEP_STEP = 0.56, 0.44, 0.25e-3
-POINTS = round((SWEEP_FROM - SWEEP_TO) / SWEEP_STEP) + 1
+
+# The first point of a sweep can still fail Newton and come from ngspice's transient fallback
+# (design note 32), so each sweep starts 10 mV higher and is read from SWEEP_FROM on.
+LEAD_IN = 0.01
+POINTS = round((SWEEP_FROM + LEAD_IN - SWEEP_TO) / SWEEP_STEP) + 1
 OUTPUT = "v(xdut.cmp_out)"
 
 
@@ -39,7 +43,7 @@ def deck(header, codes, folder, tag):
         name = folder / f"{tag}_code{code}.txt"
         name.unlink(missing_ok=True)
         sweeps += [f"alterparam code={code}", "reset",
-                   f"dc vv0 {SWEEP_FROM} {SWEEP_TO} -{SWEEP_STEP}", f"wrdata {name} {OUTPUT}"]
+                   f"dc vv0 {SWEEP_FROM + LEAD_IN:.4f} {SWEEP_TO} -{SWEEP_STEP}", f"wrdata {name} {OUTPUT}"]
     return "\n".join([
         f"* birail trim sweep {tag}",
         header,
@@ -76,7 +80,10 @@ def simulate(text, folder, tag):
 
 def trip_mv(folder, tag, code, vdd):
     sweep, values = read_sweep(folder / f"{tag}_code{code}.txt", OUTPUT, POINTS)
-    return falling_trip(sweep, values, vdd / 2) * 1e3
+    start = round(LEAD_IN / SWEEP_STEP)
+    if abs(sweep[start] - SWEEP_FROM) > SWEEP_STEP / 2:
+        raise MeasurementError(f"{tag} code {code}: the sweep reaches {sweep[start]} V where {SWEEP_FROM} V was due")
+    return falling_trip(sweep[start:], values[start:], vdd / 2) * 1e3
 
 
 def main():

@@ -76,7 +76,9 @@ The falling trip at V0P6 is (VREF + Vos − Vh/2) / r(code), where r runs from 1
 
 ## Simulating birail in a chip
 
-The macro needs two transient options beyond the kit's recommended method=gear and reltol=1e-4: trtol=1 and chgtol=1e-20. Once the detector releases, NX keeps no DC path (MPG is off and the input inverter's well sits on NX), so its voltage is set by fA of leakage, and with ngspice's default truncation control the step grows right up to the latch flip and Newton then starts from a wild iterate. With the kit's options only, the plain power-up of benches/power_up.sp (V1P2 up in 1 ms, V0P6 from 0 to 0.6 V in 100 µs from 1.5 ms) stopped with "Timestep too small" at 1.55 ms at tt and at 1.59 ms at fast. trtol=1 alone ran it through at all three corners (design note 30). The Schmitt trigger's flips also want abstol=1e-14, a 10 fA current tolerance, in long runs, because the brown-out path runs on a few nA at slow (design notes 5 and 26). Here the chain, hysteresis and quiescent decks set it themselves, and a chip-level run through a release or a brown-out should set it too (design note 31).
+The macro needs three transient options beyond the kit's recommended method=gear and reltol=1e-4, and signoff/birail.toml sets all of them in [spice] options for every bench.
+
+Once the detector releases, NX keeps no DC path (MPG is off and the input inverter's well sits on NX), so its voltage is set by fA of leakage. With ngspice's default truncation control the step grows right up to the latch flip, and Newton then starts from a wild iterate. With the kit's options only, the plain power-up of benches/power_up.sp (V1P2 up in 1 ms, V0P6 from 0 to 0.6 V in 100 µs from 1.5 ms) stopped with "Timestep too small" at 1.55 ms at tt and at 1.59 ms at fast, and trtol=1 alone ran it through at all three corners (design note 30). The deglitch Schmitt trigger's flips also need abstol=1e-14, a 10 fA current tolerance, because the brown-out path runs on a few nA at slow. Without it the chain, release, quiescent and hysteresis transients each stopped at that flip at one corner or crossing (design notes 5, 26, 31 and 32). A chip-level run that takes the macro through a release or a brown-out should set all three.
 
 | option | value | why |
 |---|---|---|

@@ -15,3 +15,5 @@ Two changes of the check transient were tried on copies of the eight crossing de
 With either change hyst_mv came out equal to the DC sweeps of the original runs at every crossing, 30.0 mV at this one.
 
 Fix: `.option abstol=1e-14` in the hysteresis bench, as in the chain bench, the cheaper of the two. It is applied in benches/hysteresis.sp, and the crossing is kept as the row hysteresis_slow_hot in signoff/birail.toml (slow corner at 1.08 V and 70 °C, 15 to 35 mV), so every sign-off run of the macro judges it. In the rerun of the crossings (`make crossings`, 2026-12-25 04:12 UTC, schematic) the case ran through, and `signoff sim signoff/birail.toml hysteresis --corner slow --at vdd=1.08 --at temp=70 --schematic -j 1` printed 26.5, 28.25 and 30.0 mV at codes 0, 8 and 15, with the check transient 0.38 mV from the sweeps, in 28.5 s of ngspice time. Signoff printed "met" for hysteresis and hysteresis_slow_hot at 30 mV. The other seven crossings ran through as well, from 19.25 mV (ff MOS, wcs passives, 0 °C) to 30.75 mV (ss MOS, bcs passives, 70 °C).
+
+abstol later moved from the bench into [spice] options of signoff/birail.toml, for every bench of the macro (design note 32).

@@ -4,4 +4,4 @@ With the detector and comparator simulated as extracted, the quiescent bench sto
 
 Cause: the Schmitt trigger's flip with a 1 pA current tolerance, as in the chain and hysteresis benches (design notes 5 and 26).
 
-Fix: the quiescent deck sets abstol = 1e-14 like those two. It then ran at all three corners, with iq_ua 0.170 µA at tt, 0.120 µA at slow and 0.300 µA at fast (same command, extracted detector and comparator). We kept abstol in the three decks that needed it rather than in [spice] options, since every other bench runs through without it. A trial of the trim bench at slow with abstol in [spice] options (two samples, four supply and temperature points) gave the same trips to the 0.25 mV step and about the same CPU time.
+Fix: abstol = 1e-14 for the quiescent bench, as for those two. It then ran at all three corners, with iq_ua 0.170 µA at tt, 0.120 µA at slow and 0.300 µA at fast (same command, extracted detector and comparator). A trial of the trim bench at slow with abstol in [spice] options (two samples, four supply and temperature points) gave the same trips to the 0.25 mV step and about the same CPU time. Once release stopped at the same flip too (design note 32), abstol moved into [spice] options for every bench of the macro.
