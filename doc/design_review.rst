@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3. The layout plan
 got a review of its own, whose cases are L1 to L5.
 Each finding below names the failing case, how serious it is, what was changed, and the bench or row
-that now covers it. Figures are schematic, at tt unless a corner is named, from the sign-off run named in the README
-(``signoff run signoff/birail.toml`` in CI, 2026-12-25). Figures that a bench prints but no row holds
+that now covers it. Figures are at tt unless a corner is named, from the CI run named in the README (``signoff run`` on
+signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, 2026-12-25), in which the detector and
+comparator are extracted and the other blocks are schematics. Figures that a bench prints but no row holds
 come from the logs of the same run.
 
 .. list-table::
@@ -21,17 +22,17 @@ come from the logs of the same run.
      - The held benches keep V0P6 at 0, so the brown-out path holds RESETN low on its own and a detector that leaks over, or a bad mismatch sample, passes both reset-held rows.
      - serious
      - The held benches also print det_max_ratio (DET_OK / V1P2), nx_min_v and the V0P6 hold current, and the project's own rows hold det_max_ratio to 0.1. The chain bench checks RESETN, DET_OK and BOD_OK each while V0P6 is absent.
-     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio at most 2.4e-7 over the 20 samples and 1.8e-7 at tt. Chain counts each signal. The planted detector faults of signoff/detector.toml (L3) fail detector_held and detector_nx_held.
+     - Rows detector_held_1ms (20 samples at every corner) and detector_held_100ms: det_max_ratio at most 3.7e-7 over the 20 samples and 1.8e-7 at tt. Chain counts each signal. The planted detector faults of signoff/detector.toml (L3) fail detector_held and detector_nx_held.
    * - R2
      - V1P2 through 10 Ω into 2.3 nF attenuates the 10 MHz ripple to 57 % and stretches V0P6's 1 ns edges to 44 ns, so rejection would be signed off on a weaker disturbance.
      - serious
      - The rejection bench drives V1P2 through 0.2 Ω and V0P6 through 0.05 Ω (0.2 Ω into the 2 nF decoupling still slowed the 1 ns edges to 1.2 ns), measures ripple, dip depth, dip width and edge time at the pins, and voids the run when any misses its definition.
-     - Rows rejection_ripple and rejection_assert. At tt the pins saw 49.975 mV of ripple, dips to 10 mV below the trip 200 ns wide, and 0.8 ns from 90 % to 10 % of the edge; RESETN / V1P2 stayed above 0.9995.
+     - Rows rejection_ripple and rejection_assert. At tt the pins saw 49.98 mV of ripple, dips to 10 mV below the trip 200 ns wide, and 0.8 ns from 90 % to 10 % of the edge; RESETN / V1P2 stayed above 0.9994.
    * - R3
      - A trip read at RESETN on a slow ramp carries the deglitch delay (2.3 to 2.8 mV), which narrows hysteresis and biases the trim and the model.
      - serious
      - Every trip is read at the comparator output by a DC sweep of V0P6 from the healthy side in 0.25 mV steps with the whole macro loaded; the hysteresis bench checks the code-8 sweep against a 2 mV/ms transient within 0.5 mV and voids the run otherwise.
-     - Hysteresis bench: sweep_error_mv 0.36 mV at tt.
+     - Hysteresis bench: sweep_error_mv 0.33 mV at tt.
    * - R4
      - The first CPU budget left out the third trip of every trim run, the extracted configurations and the faults' reruns, and came to 30 to 48 minutes on 8 cores.
      - serious
@@ -46,7 +47,7 @@ come from the logs of the same run.
      - An input-inverter PMOS with its well on V0P6 clamps NX near 0.79 V and feeds 0.62 µA from V1P2 into V0P6.
      - serious
      - The PMOS sits in a well tied to NX.
-     - Held benches: «R6_HELD». The drawn detector puts the well on nx, and the planted layout fault that ties it to V0P6 is caught by lvs in signoff/detector.toml.
+     - Held benches: nx_min_v 1.036 V and v0p6_hold_na 0.14 nA at tt on the 100 ms ramp; over the 20 samples of the 1 ms ramp, nx_min_v at least 0.88 V (slow) and v0p6_hold_na at most 0.94 nA (fast), with the detector extracted. The drawn detector puts the well on nx, and the planted layout fault that ties it to V0P6 is caught by lvs in signoff/detector.toml.
    * - R7
      - A release bench that starts with V1P2 up lets the latch start from any operating point; the release budget left out the detector.
      - minor
@@ -61,7 +62,7 @@ come from the logs of the same run.
      - det_release_v read on a 1 µs edge includes the latch delay.
      - minor
      - The chain raises V0P6 at 1 mV/µs.
-     - Chain: det_release_v 0.297 V at tt.
+     - Chain: det_release_v 0.300 V at tt.
    * - R10
      - A failed ngspice measure keeps its old value, so a second trip that fails can report the first.
      - minor
@@ -71,7 +72,7 @@ come from the logs of the same run.
      - rhigh's effective width is w − 0.08 µm, so a resistor drawn from squares at w is 19 % high.
      - minor
      - Every rhigh is sized from w − 0.08 µm.
-     - Rejection assert row, 19.1 µs at slow against the 30 µs limit, and the reference rows reference_running and reference_running_100ms (12.7 nA at slow).
+     - Rejection assert row, 19.4 µs at slow against the 30 µs limit, and the reference rows reference_running and reference_running_100ms (12.7 nA at slow).
    * - R12
      - The plan's ratio range did not give its own trip span.
      - minor
@@ -91,12 +92,12 @@ come from the logs of the same run.
      - The start-up row compares the current 100 µs after the ramp with the settled value of the same run, so a reference that never starts passes at 0 %. RESETN would then never release after a 100 ms ramp.
      - serious
      - The startup bench voids the run unless the settled current after each ramp lies within 12 to 32 nA, and prints both; the project's own rows reference_running and reference_running_100ms hold them there, and release_after_100ms holds RESETN's release after the 100 ms ramp to 200 µs.
-     - iref_na 18.7 nA after both ramps at tt; release_us 10 µs after the 100 ms ramp at tt.
+     - iref_na 18.7 nA after both ramps at tt; release_us 10.3 µs after the 100 ms ramp at tt.
    * - C2
      - The drawn comparator gets no DRC, LVS or extracted simulation, and RESETN is never simulated with extracted blocks in the chain.
      - serious
      - The comparator has its own configuration of kind analog (signoff/comparator.toml) with DRC, LVS and the extracted row comparator_hysteresis. In signoff/birail.toml the detector and comparator carry their layout keys, so every row of the macro, the chain and the held and release benches among them, simulates both extracted netlists.
-     - comparator_hysteresis: «CMP_HYST». Every row of signoff/birail.toml, extracted detector and comparator.
+     - comparator_hysteresis: 23.5, 24.25 and 22.75 mV at tt, slow and fast, comparator extracted. Every row of signoff/birail.toml, extracted detector and comparator.
    * - C3
      - A VREF that settles after V1P2 lets the comparator report a healthy rail while V0P6 is below the trip.
      - serious
@@ -106,7 +107,7 @@ come from the logs of the same run.
      - The comparator's load stacks came from one subcircuit with a width parameter, and netgen flattens such a subcircuit with its default width, so LVS would never compare the 1.25 width ratio that sets the hysteresis.
      - serious
      - Three unparameterised stacks with literal widths (birail_comparator_diode8, birail_comparator_cross8 and birail_comparator_gain8). The schematic hysteresis bench at tt gave the same figures before and after (hyst0_mv 22.25, hyst8_mv 23.5 and hyst15_mv 25.25, ``signoff sim signoff/birail.toml hysteresis --corner tt``, 2026-12-25).
-     - lvs in signoff/comparator.toml: «CMP_LVS».
+     - lvs in signoff/comparator.toml: 85 devices and 6 ports match, so the stack widths are compared.
    * - L2
      - benches/healthy.inc sets initial guesses on inner nets that the layout did not label. Under a planted fault signoff keeps only labelled nets, and ngspice ignores a guess on a missing node, so a slow sweep could fall back to the state of design note 13.
      - serious
@@ -116,14 +117,14 @@ come from the logs of the same run.
      - A detector fault made in the schematic alone is invisible to the macro's rows once the layout key is set, and a gate swap aimed at lvs repeats signoff's own general case.
      - serious
      - The detector's circuit faults are made in cells/birail_detector.spice and layout/detector.py alike, and ``build`` remakes the GDS. MPG gated from NZ, the planned slip, leaves DET_OK low, so it is caught by the project's row detector_nx_held on NX, and MPG feeding NZ in place of NX is caught by detector_held (design note 17). The layout fault is special to this design: the input-inverter well tied to V0P6, caught by lvs.
-     - faults in signoff/detector.toml: «DET_FAULTS».
+     - faults in signoff/detector.toml: all three caught, MPG gated from NZ by detector_nx_held (NX down to 0.073 V at fast), MPG feeding NZ by detector_held (DET_OK / V1P2 up to 1.002 at tt) and the well on V0P6 by lvs.
    * - L4
      - The kit's LU.b passes an N+ area that only touches the 20 µm zone around a tie, while the rule covers every part of the area.
      - serious
      - layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted substrate tie, in both GDS files, and runs in ``make check``. A 'tool:' row in signoff/pending says why it stands in.
-     - Known-answer tests in tests/test_latchup.py (25 µm fails, 15 µm passes, a 30 µm strip whose end touches the zone fails, a missing or garbled GDS fails); «LATCHUP».
+     - Known-answer tests in tests/test_latchup.py (25 µm fails, 15 µm passes, a 30 µm strip whose end touches the zone fails, a missing or garbled GDS fails); the CI run measured 2.6 µm in the detector and 12.5 µm in the comparator.
    * - L5
      - Magic's SG13G2 extraction gives no NWell-to-substrate capacitance, and the drawn detector drops the 3 fF that covered the input-inverter well.
      - minor
      - The drawn blocks are whole subcircuits without wire-load estimates. Design note 14 compares NX's extracted capacitance (5.85 fF of wiring, ``signoff extract signoff/detector.toml``, 2026-12-25) with the estimate, and shows that about 6 fF more for the missing well moves NX by at most 15 mV.
-     - detector_held and detector_nx_held, extracted, at every corner: «DET_HELD».
+     - detector_held and detector_nx_held, extracted, at every corner: DET_OK / V1P2 at most 8.7e-6 and NX at least 0.893 V over 20 samples a corner.

@@ -19,19 +19,42 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 
 ## Results
 
-Figures from the CI run (`bash .ci/run`) on a clean clone, «CI_DATE», which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml. The corners are the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives). In every row of the macro the detector and the comparator are simulated as extracted from their layouts (capacitance only), and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. The two rows of the drawn blocks' own configurations simulate the extracted block alone. Each cell is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of the row.
+Figures from the CI run (`bash .ci/run`) on a clean clone, 2026-12-25, which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml. The corners are the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives). In every row of the macro the detector and the comparator are simulated as extracted from their layouts (capacitance only), and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. The two rows of the drawn blocks' own configurations simulate the extracted block alone. Each cell is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of the row.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-«MACRO_ROWS»
+| main_typical: failed checks of the chain | 0 | 0 | | |
+| main_corners: failed checks of the chain | 0 | 0 | 0 | 0 |
+| reset_held_1ms: RESETN / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 1.6e-7 | 9.6e-9 | 6.6e-6 |
+| reset_held_100ms: RESETN / V1P2, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.7e-9 | 5.2e-6 |
+| detector_held_1ms: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 3.7e-7 | 1.2e-7 | 1.2e-5 |
+| detector_held_100ms: DET_OK / V1P2, 100 ms ramp | ≤ 0.1 | 1.8e-7 | 8.5e-9 | 7.3e-6 |
+| release: V0P6 settled to RESETN high | ≤ 200 µs (50 µs stretch) | 15.2 µs | 23.2 µs | 8.0 µs |
+| release_after_100ms: the same after a 100 ms V1P2 ramp | ≤ 200 µs | 10.3 µs | 18.3 µs | 2.5 µs |
+| power_up_plain: RESETN / V1P2 at the end of a plain power-up | ≥ 0.9 | 1.000 | 1.000 | 1.000 |
+| trip_trimmed: 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 497.4 to 502.9 mV | 496.4 to 502.6 mV | 497.6 to 502.6 mV |
+| trip_untrimmed (stretch): the same at code 8 | 475 to 525 mV | 491.4 to 507.1 mV | 489.4 to 506.4 mV | 492.9 to 507.4 mV |
+| hysteresis: codes 0, 8 and 15, the farthest from 25 mV | 15 to 35 mV | 22.25 mV | 22.75 mV | 21.5 mV |
+| hysteresis_slow_hot: the same, ss at 70 °C and 1.08 V | 15 to 35 mV | | 29.75 mV | |
+| rejection_ripple: least RESETN / V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 |
+| rejection_assert: sustained dip to RESETN low | ≤ 30 µs | 13.6 µs | 19.4 µs | 8.6 µs |
+| quiescent: both rails, reset released | ≤ 0.4 µA | 0.170 µA | | |
+| startup: reference current 100 µs after each ramp, against settled | ≤ 10 % | 0.00016 % | 0.00008 % | 0.00010 % |
+| reference_running: settled reference current, both ramps | 12 to 32 nA | 18.7 nA | 12.7 nA | 30.0 nA |
+| model_agreement | ≤ 3 mV | not built | | |
 
 The drawn blocks, each in its own configuration:
 
 | configuration | check or row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-«BLOCK_ROWS»
+| detector | drc, lvs | zero errors, match | no violation; 14 devices and 4 ports match | | |
+| detector | detector_held: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 3.2e-7 | 1.2e-7 | 8.7e-6 |
+| detector | detector_nx_held: lowest NX in the hold, 20 samples | ≥ 0.6 V | 1.018 V | 0.893 V | 1.132 V |
+| detector | faults: three planted slips | each caught | 3 of 3 caught | | |
+| comparator | drc, lvs | zero errors, match | no violation; 85 devices and 6 ports match | | |
+| comparator | comparator_hysteresis: code 8, at V0P6 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV |
 
-«RESULT_NOTES»
+signoff/birail.toml ends SIGNOFF OPEN with 18 of 19 items of its spec check met, and the one open row, model_agreement, is on signoff/pending. signoff/detector.toml and signoff/comparator.toml end SIGNOFF PASS. detector_nx_held and power_up_plain are rows of the project's own, like detector_held_1ms and the reference rows. One slow sample of held_1ms (sample 13) reached its operating point at t = 0 through ngspice's transient fallback, with both rails at 0 V. At slow the rejection bench's DC sweep, which finds the trip before the transient, also took ten points from the fallback, its first point among them. The trip it found (500.1 mV) equals the falling trip of the hysteresis bench at code 8 (500.1 mV), which starts from the healthy initial guesses.
 
 The specification holds reset held and release after extraction, which the macro's rows meet with both drawn blocks extracted. It holds trip, hysteresis, rejection and quiescent current on the schematic, and the macro's rows meet those with the detector and comparator extracted as well, since signoff/birail.toml has no schematic-only run of them. The full table with every value is written to `build/signoff/birail/spec/table.md` by each run.
 
@@ -41,10 +64,10 @@ The detector and the comparator are drawn by one KLayout script each (layout/det
 
 | block | size | notes |
 |---|---|---|
-| detector | «DET_AREA» µm² | one row of devices under a two-layer channel. xmp1 sits alone in an n-well tied to nx, the other PMOS share a well on V1P2. CCOUPLE (6 × 6 µm) has its bottom plate on V1P2 and sits above xmp1 to keep the nx track short |
-| comparator | «CMP_AREA» µm² | the input pair as a cross-quad of 2.5 µm units (ABBA over BAAB) with shorted dummies at the ends, the load stacks in the order diodea, crossb, crossa, diodeb so that na and nb see the same neighbours, CTAP (18.2 × 18.2 µm) inside the cell |
+| detector | 1328 µm² | one row of devices under a two-layer channel. xmp1 sits alone in an n-well tied to nx, the other PMOS share a well on V1P2. CCOUPLE (6 × 6 µm) has its bottom plate on V1P2 and sits above xmp1 to keep the nx track short |
+| comparator | 1876 µm² | the input pair as a cross-quad of 2.5 µm units (ABBA over BAAB) with shorted dummies at the ends, the load stacks in the order diodea, crossb, crossa, diodeb so that na and nb see the same neighbours, CTAP (18.2 × 18.2 µm) inside the cell |
 
-Both blocks are ringed by a substrate tie. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted tie («LATCHUP», limit 20 µm), because the kit's LU.b passes an area that only touches the 20 µm zone. The wide-metal spacing rules are run by signoff's drc with the specification's values.
+Both blocks are ringed by a substrate tie. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted tie (2.6 µm in the detector and 12.5 µm in the comparator, in the CI run, limit 20 µm), because the kit's LU.b passes an area that only touches the 20 µm zone. The wide-metal spacing rules are run by signoff's drc with the specification's values.
 
 ![detector layout](doc/layout-detector.png)
 
@@ -66,11 +89,11 @@ Both blocks are ringed by a substrate tie. layout/latchup.py measures the larges
 | phase | DET_OK | BOD_OK | RESETN |
 |---|---|---|---|
 | V1P2 ramps (1 µs to 100 ms), V0P6 at 0 | low, the latch powers up in reset | low (READY low, then the tap at 0) | low from V1P2 = 0.8 V on |
-| V0P6 arrives | high once V0P6 passes about 0.3 V | high one deglitch delay after the rising trip | high within 15 µs at tt |
+| V0P6 arrives | high once V0P6 passes about 0.3 V | high one deglitch delay after the rising trip | high within 16 µs at tt |
 | V0P6 below the falling trip | stays high | low after the deglitch delay | low within 15 µs at tt |
 | V1P2 dropout | high again if V0P6 is up | low until ARM, then one deglitch delay | low throughout if V0P6 is below the trip |
 
-The tt figures in this table come from the CI run named under Results: DET_OK rose at V0P6 = 0.297 V (chain), RESETN rose 14.7 µs after V0P6 settled (release), and fell 14.1 µs after the dip to 0.44 V (chain) and 13.6 µs after a sustained dip to 40 mV below the trip (rejection).
+The tt figures in this table come from the CI run named under Results, with the detector and comparator extracted: DET_OK rose at V0P6 = 0.300 V (chain), RESETN rose 15.2 µs after V0P6 settled (release), and fell 14.2 µs after the dip to 0.44 V (chain) and 13.6 µs after a sustained dip to 40 mV below the trip (rejection).
 
 The falling trip at V0P6 is (VREF + Vos − Vh/2) / r(code), where r runs from 133/160 at code 0 to 118/160 at code 15 in steps of 1/160 and Vh is the comparator's input hysteresis. Code 8 (r = 125/160) trips near 0.500 V.
 
@@ -119,7 +142,7 @@ signoff loads the kit's compiled models before any OSDI file of the project's. T
 
 ## Crossings
 
-Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. «CROSSINGS_SUMMARY»
+Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. In the last run (`make crossings`, 2026-12-25, schematic, 48 runs of startup, release, held_1ms with two samples, hysteresis, chain and rejection) signoff printed met for every row at every crossing. The tightest were the reference current, 12.9 nA with ff MOS and wcs passives at 0 °C and 30.9 nA with ss MOS and bcs passives at 70 °C against 12 to 32 nA, and the assert after a sustained dip, 19.2 µs with ff MOS and wcs passives at 0 °C against 30 µs. The first run's one failed run, the hysteresis check transient at ss, 70 °C and 1.08 V (design note 26), is kept as the row hysteresis_slow_hot. The passive crossings cannot be kept as rows, because `at` moves only supply and temperature on a corner.
 
 ## What is not met or not built
 
@@ -127,4 +150,4 @@ signoff/pending is the one list, and CI prints it. In short: the trip model, the
 
 ## CI time
 
-«CI_TIME»
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1982 s of wall time on 8 cores, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1703 s in its spec check, signoff/detector.toml about 4 minutes, most of it the three planted faults' reruns (233 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 6636 s of CPU and the three rejection runs 1659 s of ngspice time, as their logs in that run print. The rejection runs took 858 s in the CI run before abstol = 1e-14 moved into [spice] options. Each bench prints its own CPU time.

@@ -238,22 +238,24 @@ rejection:
 
 ## Reading the results
 
+The run above used the simulator options of commit 5ce46f2, in which [spice] options had no abstol and only the chain and hysteresis decks set abstol = 1e-14. abstol has since moved into [spice] options for every bench of the macro (design note 32), after the release bench stopped at slow without it, so a new `make crossings` runs every bench with it.
+
 In the run above signoff printed "met" for every row at every crossing, 104 row lines in all, and every one of the 48 runs finished. The run took 22 min 12 s of wall time and 3726 s of CPU (three `signoff sim` calls at a time), and the eight rejection runs took 251 to 302 s of ngspice time each, about two thirds of the total.
 
 Note that `signoff sim` with `--corner` and `--at` judges every row of the bench at the case it was given, including rows that the sign-off configuration ties to other corners or conditions. So main_typical (tt alone) got a verdict at every crossing, and hysteresis_slow_hot (slow at 1.08 V and 70 °C) got one at all eight, with the same limit as hysteresis. No row went without a verdict.
 
 The hysteresis case that failed in the previous crossing run (ss, 70 °C, 1.08 V, where the check transient stopped with "timestep too small") now runs through with `.option abstol=1e-14` in the bench and gave 30.0 mV, with the transient 0.38 mV from the DC sweeps. Design note 26 gives the trace and the fix.
 
-The table below sets the crossings beside the corners. The crossing figures are schematic. The corner values are from the CI run under Results in the birail overview, in which the detector and the comparator were simulated as extracted from their layouts, so the two columns differ in netlist as well as in conditions.
+The table below sets the crossings beside the corners. The crossing figures are schematic. The corner values are from the CI run under Results in the README (2026-12-25), in which the detector and the comparator were simulated as extracted from their layouts, so the two columns differ in netlist as well as in conditions.
 
 | figure | crossings (this run, schematic) | corners (CI run) | limit |
 |---|---|---|---|
 | reference current, settled | 12.92 nA (ff, wcs, 0 °C) to 30.86 nA (ss, bcs, 70 °C) | 12.7 nA (slow) to 30.0 nA (fast) | 12 to 32 nA |
-| hysteresis, farthest code from 25 mV | 19.25 mV (ff, wcs, 0 °C) to 30.75 mV (ss, bcs, 70 °C) | 21.5 to 23.0 mV | 15 to 35 mV |
-| release delay | 7.6 to 19.2 µs (ff, wcs, 0 °C) | 7.6 to 23.0 µs | 200 µs (stretch 50 µs) |
-| assert after a sustained dip (rejection) | 8.4 to 19.2 µs (ff, wcs, 0 °C) | 8.6 to 19.1 µs | 30 µs |
+| hysteresis, farthest code from 25 mV | 19.25 mV (ff, wcs, 0 °C) to 30.75 mV (ss, bcs, 70 °C) | 21.5 to 22.75 mV | 15 to 35 mV |
+| release delay | 7.6 to 19.2 µs (ff, wcs, 0 °C) | 8.0 to 23.2 µs | 200 µs (stretch 50 µs) |
+| assert after a sustained dip (rejection) | 8.4 to 19.2 µs (ff, wcs, 0 °C) | 8.6 to 19.4 µs | 30 µs |
 | least RESETN / V1P2 under ripple and dips | 0.99917 (ss, 70 °C, 1.08 V, with either passive corner) | 0.9992 (slow) | 0.9 |
 | chain assert after the 0.44 V dip | 9.0 to 20.1 µs (ff, wcs, 0 °C) | | 30 µs in the chain's check |
-| DET_OK / V1P2 held, 1 ms ramp | up to 6.6e-6 over 2 samples (ff, bcs, 70 °C, 1.08 V) | up to 8.9e-6 over 20 samples (fast) | 0.1 |
+| DET_OK / V1P2 held, 1 ms ramp | up to 6.6e-6 over 2 samples (ff, bcs, 70 °C, 1.08 V) | up to 1.2e-5 over 20 samples (fast) | 0.1 |
 
 The reference current follows rhigh and its temperature coefficient, not the MOS corner, so the passives crossings set both of its ends, 0.92 nA and 1.14 nA inside the limits. The hysteresis is widest with ss MOS at 70 °C and narrowest with ff MOS and wcs passives cold. The deglitch time constant is longest with wcs passives at 0 °C, which makes ff_wcs_0c_1v32 the slowest assert of the set, both in the chain (20.1 µs) and in the rejection bench (19.2 µs against 30 µs). The ripple and the 200 ns dips leave RESETN at 0.99917 of V1P2 or more at every crossing. None of these is a miss, so none calls for a change to a block. The cases that would need a row of their own in the configuration (passives against the opposite MOS corner) cannot be reached with `at` on the slow or fast corner, because the passive corner belongs to the [[corner]] entry.

@@ -13,4 +13,4 @@ The totals leave out junction capacitance, which the extracted devices carry in 
 
 The first drawn version had the na and nb lines side by side above and below the quad and the two trunks 1 µm apart, which put 7.7 fF between na and nb. That capacitance couples the two latch nodes directly. We moved the tail lines between the na and nb lines on both sides of the quad and spread the trunks to 1.5 µm, which brought the na to nb coupling down to 1.6 fF.
 
-The hysteresis is a DC figure and does not see any of this. The extracted and schematic sweeps at tt agree exactly (design note 23). What the extra capacitance does to the comparator's delay is only seen by the macro's transient rows (release, rejection, chain) once they run with the extracted comparator. Those rows were not run with it here.
+The hysteresis is a DC figure and does not see any of this. The extracted and schematic sweeps at tt agree exactly (design note 23). What the extra capacitance does to the comparator's delay is seen by the macro's transient rows, which now run with the extracted comparator. In the CI run of 2026-12-25 (README, Results), with the detector extracted and abstol = 1e-14 in every bench as well, release took 15.2 µs at tt against 14.7 µs in the schematic CI run before, and the sustained-dip assert 13.6 µs at tt and 19.4 µs at slow against 13.6 and 19.1 µs.
