@@ -150,4 +150,4 @@ signoff/pending is the one list, and CI prints it. In short: the trip model, the
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1982 s of wall time on 8 cores, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1703 s in its spec check, signoff/detector.toml about 4 minutes, most of it the three planted faults' reruns (233 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 6636 s of CPU and the three rejection runs 1659 s of ngspice time, as their logs in that run print. The rejection runs took 858 s in the CI run before abstol = 1e-14 moved into [spice] options. Each bench prints its own CPU time.
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1982 s of wall time on 8 cores, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1703 s in its spec check, signoff/detector.toml about 4 minutes, most of it the three planted faults' reruns (233 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 6636 s of CPU and the three rejection runs 1659 s of ngspice time, as their logs in that run print. They had taken 858 s in the CI run before this one, which simulated every block as a schematic and set abstol = 1e-14 in the chain deck alone. Each bench prints its own CPU time.
