@@ -95,11 +95,13 @@ def toml_table(header, table):
 UNPINNED = ("corners", "reason", "at")
 
 
+def all_rows(config, limits):
+    """Every [[spec]] row, the limits' first and then the configuration's."""
+    return limits.get("spec", []) + config.get("spec", [])
+
+
 def scratch_rows(config, limits):
-    rows = []
-    for row in limits.get("spec", []) + config.get("spec", []):
-        rows.append({key: value for key, value in row.items() if key not in UNPINNED})
-    return rows
+    return [{key: value for key, value in row.items() if key not in UNPINNED} for row in all_rows(config, limits)]
 
 
 def write_passives_config(config, limits):
@@ -121,14 +123,13 @@ def write_passives_config(config, limits):
 
 def case_rows(case, config, limits):
     if case[1] == "birail":
-        return limits.get("spec", []) + config.get("spec", [])
+        return all_rows(config, limits)
     return scratch_rows(config, limits)
 
 
 def bench_rows(bench, config, limits):
     """Row names whose figure comes from the bench, in the order of the limits and the configuration."""
-    return [row["name"] for row in limits.get("spec", []) + config.get("spec", [])
-            if row["figure"].startswith(bench + ".")]
+    return [row["name"] for row in all_rows(config, limits) if row["figure"].startswith(bench + ".")]
 
 
 def signoff_line(result, name):
@@ -321,7 +322,7 @@ def results_block(started, finished, results, config, limits, state_before, stat
     lines += ["```", ""]
 
     silent = []
-    by_name = {row["name"]: row for row in limits.get("spec", []) + config.get("spec", [])}
+    by_name = {row["name"]: row for row in all_rows(config, limits)}
     for bench, blocks, columns in BENCHES:
         names = bench_rows(bench, config, limits)
         lines += [f"## {bench}", "", f"Stands for: {blocks}.", ""]
