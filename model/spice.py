@@ -1,0 +1,86 @@
+"""Running ngspice on the run's header and netlist, and the whole macro's trip sweeps."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from model.trim import MeasurementError, falling_trip, ngspice_errors, read_sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# every macro sweep runs down from the healthy side in 0.25 mV steps
+SWEEP_FROM, SWEEP_TO, SWEEP_STEP = 0.56, 0.44, 0.25e-3
+
+# The first point of a sweep can still fail Newton and come from ngspice's transient fallback
+# (design note 32), so each sweep starts 10 mV higher and is read from SWEEP_FROM on.
+LEAD_IN = 0.01
+POINTS = round((SWEEP_FROM + LEAD_IN - SWEEP_TO) / SWEEP_STEP) + 1
+OUTPUT = "v(xdut.cmp_out)"
+
+
+def header_at(text, vdd, temp):
+    """The run's header with its supply and temperature replaced; models and the mismatch seed stay."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
+    if temps != 1 or supplies != 1:
+        raise MeasurementError("the header does not set .temp and .param vdd once each")
+    return text
+
+
+def simulate(text, folder, tag):
+    """Write the deck, run ngspice in batch and refuse any run whose log shows an error."""
+    path = folder / f"{tag}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{tag}.log").write_text(log)
+    found = ngspice_errors(log) or [f"exit code {done.returncode}"] * (done.returncode != 0)
+    if found:
+        raise MeasurementError(f"ngspice failed in {tag}: {found[0]}")
+    return log
+
+
+def macro_deck(header, codes, folder, tag):
+    """DC sweeps of V0P6 down through the falling trip at each code, whole macro in the bench fixture."""
+    sweeps = []
+    for code in codes:
+        name = folder / f"{tag}_code{code}.txt"
+        name.unlink(missing_ok=True)
+        sweeps += [f"alterparam code={code}", "reset",
+                   f"dc vv0 {SWEEP_FROM + LEAD_IN:.4f} {SWEEP_TO} -{SWEEP_STEP}", f"wrdata {name} {OUTPUT}"]
+    return "\n".join([
+        f"* birail trip sweep {tag}",
+        header,
+        ".option rshunt=1e12",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/cells/birail.spice",
+        f".include {ROOT}/benches/fixture.inc",
+        f".include {ROOT}/benches/healthy.inc",
+        "vv1 v1p2_src 0 {vdd}",
+        "vv0 v0p6_src 0 0.5",
+        "xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {OUTPUT}",
+        *sweeps,
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def macro_trip_mv(folder, tag, code, vdd):
+    """Falling trip at V0P6 where the comparator output crosses V1P2 / 2, read from SWEEP_FROM on."""
+    sweep, values = read_sweep(folder / f"{tag}_code{code}.txt", OUTPUT, POINTS)
+    start = round(LEAD_IN / SWEEP_STEP)
+    if abs(sweep[start] - SWEEP_FROM) > SWEEP_STEP / 2:
+        raise MeasurementError(f"{tag} code {code}: the sweep reaches {sweep[start]} V where {SWEEP_FROM} V was due")
+    return falling_trip(sweep[start:], values[start:], vdd / 2) * 1e3
+
+
+def cpu_of_children():
+    usage = os.times()
+    return usage.children_user + usage.children_system
