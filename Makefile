@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 GDS := build/gds/birail_detector.gds build/gds/birail_comparator.gds
 PNG := doc/layout-detector.png doc/layout-comparator.png
 
-.PHONY: all osdi gds png chain check test latchup signoff pending crossings venv divider clean
+.PHONY: all osdi gds png chain check test latchup signoff pending crossings trim venv divider clean
 
 all: osdi gds chain
 
@@ -49,6 +49,10 @@ chain:
 
 crossings:
 	python3 benches/crossings.py
+
+# 40 mismatch dies a corner, trimmed as on the tester; table and summary in build/trim
+trim: osdi gds
+	python3 model/make_trim.py
 
 divider:
 	python3 cells/gen_divider.py

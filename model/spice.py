@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from model.trim import MeasurementError, falling_trip, ngspice_errors, read_sweep
+from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -61,6 +61,7 @@ def macro_deck(header, codes, folder, tag):
         "vv0 v0p6_src 0 0.5",
         "xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {OUTPUT}",

@@ -1,82 +1,98 @@
-"""Trim code choice and trip reading from ngspice sweeps."""
+"""Production trim: measured trips at mid code in, one code a die out."""
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
-from model.divider import CODES, MID_CODE, ratio
+from model.divider import MID_CODE
+from model.measure import MeasurementError
+from model.trip import TripModel
 
 TARGET_MV = 500.0
+TRIPS_HEADER = "die,corner,input_mv"
+_TRAILER = re.compile(r"^# end of (\d+) dies$")
 
 
-class MeasurementError(Exception):
-    """A sweep or log that can't give a trustworthy figure."""
+@dataclass(frozen=True)
+class Die:
+    die: int
+    corner: str
+    input_mv: float
+
+
+@dataclass(frozen=True)
+class Pick:
+    die: int
+    corner: str
+    input_mv: float
+    code: int
+    predicted_mv: float
 
 
 def pick_code(input_mv, target_mv=TARGET_MV):
     """The code whose predicted falling trip lies nearest the target.
 
-    The comparator threshold stays put while the code moves the tap, so the trip at V0P6
-    scales as 1 / r(code) from the trip measured at mid code.
+    The comparator threshold stays put while the code moves the tap, so the model of a die is
+    its trip at mid code times r(8), over r(code).
     """
     if not math.isfinite(input_mv) or input_mv <= 0:
         raise MeasurementError(f"trim input {input_mv} mV is not a trip")
-    predicted = {code: input_mv * ratio(MID_CODE) / ratio(code) for code in range(CODES)}
-    return min(predicted, key=lambda code: (abs(predicted[code] - target_mv), code))
+    return TripModel.from_trip(input_mv, MID_CODE).pick(target_mv)
 
 
-def read_sweep(path, column, points):
-    """(sweep, values) from a wrdata file written with wr_singlescale and wr_vecnames."""
+def pick_codes(path, target_mv=TARGET_MV):
+    """One pick a die, in the order of the file of measured trips."""
+    picks = []
+    for die in read_trips(path):
+        code = pick_code(die.input_mv, target_mv)
+        predicted = TripModel.from_trip(die.input_mv, MID_CODE).trip_mv(code)
+        picks.append(Pick(die.die, die.corner, die.input_mv, code, predicted))
+    return picks
+
+
+def write_trips(path, dies):
+    lines = [TRIPS_HEADER] + [f"{die.die},{die.corner},{die.input_mv:.4f}" for die in dies]
+    lines.append(f"# end of {len(dies)} dies")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_trips(path):
+    """Dies from a file of measured trips; a file cut short has no closing line and is refused."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no sweep was written")
+        raise MeasurementError(f"{path}: no file of measured trips")
     lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if len(header) != 2 or header[1].lower() != column.lower():
-        raise MeasurementError(f"{path}: expected the columns sweep and {column}, found {' '.join(header) or 'nothing'}")
-    sweep, values = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
+    if lines[0].strip() != TRIPS_HEADER:
+        raise MeasurementError(f"{path}: expected the header {TRIPS_HEADER!r}, found {lines[0].strip()!r}")
+    if lines[-1] == "":
+        lines.pop()
+    closing = _TRAILER.match(lines[-1].strip()) if len(lines) > 1 else None
+    if not closing:
+        raise MeasurementError(f"{path}: no closing '# end of N dies' line, so the file was cut short")
+
+    dies, seen = [], set()
+    for number, line in enumerate(lines[1:-1], start=2):
+        words = line.strip().split(",")
         try:
-            x, y = (float(word) for word in words)
-        except ValueError:
+            die, corner, input_mv = int(words[0]), words[1], float(words[2])
+        except (ValueError, IndexError):
             raise MeasurementError(f"{path}:{number}: unreadable row {line.strip()!r}") from None
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise MeasurementError(f"{path}:{number}: non-finite row {line.strip()!r}")
-        sweep.append(x)
-        values.append(y)
-    if len(sweep) != points:
-        raise MeasurementError(f"{path}: {len(sweep)} of {points} points, so the sweep was cut short")
-    return sweep, values
+        if len(words) != 3 or not corner or not math.isfinite(input_mv):
+            raise MeasurementError(f"{path}:{number}: unreadable row {line.strip()!r}")
+        if (corner, die) in seen:
+            raise MeasurementError(f"{path}:{number}: die {die} at {corner} is listed twice")
+        seen.add((corner, die))
+        dies.append(Die(die, corner, input_mv))
+    if len(dies) != int(closing.group(1)):
+        raise MeasurementError(f"{path}: {len(dies)} rows where the closing line counts {closing.group(1)} dies")
+    if not dies:
+        raise MeasurementError(f"{path}: no dies")
+    return dies
 
 
-def falling_trip(sweep, values, level):
-    """The sweep value where the output first falls through level, walking the sweep in its own order.
-
-    The sweep must start on the healthy side (output above level) and move monotonically, so that the
-    crossing found is this sweep's own and not one left over from another.
-    """
-    if len(sweep) < 2 or len(sweep) != len(values):
-        raise MeasurementError("a sweep needs two or more points and one value each")
-    steps = [later - earlier for earlier, later in zip(sweep, sweep[1:])]
-    if not (all(step < 0 for step in steps) or all(step > 0 for step in steps)):
-        raise MeasurementError("the sweep does not move in one direction")
-    if values[0] <= level:
-        raise MeasurementError(f"the output starts at {values[0]:.4g} V, not above {level:.4g} V: the sweep began past the trip")
-    for index in range(1, len(values)):
-        if values[index] <= level:
-            before, after = values[index - 1], values[index]
-            share = (before - level) / (before - after)
-            return sweep[index - 1] + share * (sweep[index] - sweep[index - 1])
-    raise MeasurementError(f"the output never fell through {level:.4g} V between {sweep[0]:.4g} and {sweep[-1]:.4g} V")
-
-
-_NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                            r"unable to open|could not find", re.I)
-
-
-def ngspice_errors(log):
-    """The lines of an ngspice log that make its sweeps worthless."""
-    return [line.strip() for line in log.split("\n") if _NGSPICE_ERROR.search(line)]
+def worst_trim(rows, target_mv=TARGET_MV):
+    """The row whose verified trip lies farthest from the target; the earlier row wins a tie."""
+    if not rows:
+        raise MeasurementError("no trimmed dies")
+    return max(rows, key=lambda row: abs(row["verified_mv"] - target_mv))

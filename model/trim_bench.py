@@ -11,11 +11,13 @@ sys.path.insert(0, str(ROOT))
 
 from model.divider import MID_CODE  # noqa: E402
 from model.spice import cpu_of_children, header_at, macro_deck, macro_trip_mv, simulate  # noqa: E402
-from model.trim import MeasurementError, pick_code  # noqa: E402
+from model.trim import Die, MeasurementError, pick_codes, write_trips  # noqa: E402
 
 # trim tester's conditions
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
+
+TABLE_HEADER = "die,corner,input_mv,code,predicted_mv,verified_mv"
 
 
 def main():
@@ -23,23 +25,34 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
 
     # trim input: mid code on the tester
     simulate(macro_deck(header_at(header, TRIM_VDD, TRIM_TEMP), [MID_CODE], folder, "input"), folder, "input")
     input_mv = macro_trip_mv(folder, "input", MID_CODE, TRIM_VDD)
-    code = pick_code(input_mv)
+    die = int(os.environ["SIGNOFF_SEED"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    write_trips(folder / "trips.csv", [Die(die, corner, input_mv)])
+    pick, = pick_codes(folder / "trips.csv")
+    code = pick.code
 
     # the same sample here: the picked code, and mid code untrimmed
     # Both ngspice runs draw their mismatch from the header's seed in netlist order, so they simulate one
     # die: with this run's header set to the tester's conditions, sample 14 at tt gave 492.625 mV at
     # mid code in both runs.
-    codes = [code] if code == MID_CODE else [code, MID_CODE]
-    simulate(macro_deck(header, codes, folder, "run"), folder, "run")
-    trimmed = macro_trip_mv(folder, "run", code, vdd)
-    untrimmed = macro_trip_mv(folder, "run", MID_CODE, vdd)
+    # on the tester's own conditions mid code is the input sweep itself
+    on_tester = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
+    trips = {MID_CODE: input_mv} if on_tester else {}
+    codes = sorted({code, MID_CODE} - set(trips))
+    if codes:
+        simulate(macro_deck(header, codes, folder, "run"), folder, "run")
+        trips.update({each: macro_trip_mv(folder, "run", each, vdd) for each in codes})
+    trimmed, untrimmed = trips[code], trips[MID_CODE]
 
+    (folder / "trim.csv").write_text(f"{TABLE_HEADER}\n{die},{corner},{input_mv:.4f},{code},{pick.predicted_mv:.4f},{trimmed:.4f}\n")
     print(f"input_mv = {input_mv:.4f}")
     print(f"code = {code}")
+    print(f"predicted_mv = {pick.predicted_mv:.4f}")
     print(f"trip_mv = {trimmed:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.2f}")

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from model.divider import ratio
-from model.trim import MeasurementError, falling_trip, ngspice_errors, pick_code, read_sweep
+from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
+from model.trim import Die, pick_code, pick_codes, read_trips, worst_trim, write_trips
 
 CASES = Path(__file__).parent / "cases"
 OUTPUT = "v(xdut.cmp_out)"
@@ -119,3 +120,54 @@ def test_log_errors_are_found():
 
 def test_clean_log_has_no_errors():
     assert ngspice_errors("Circuit: * trim\nNo. of Data Rows : 481\nTotal analysis time (seconds) = 1.2\n") == []
+
+
+# files of measured trips
+
+def test_dies_get_their_known_codes():
+    picks = pick_codes(CASES / "trips_known.csv")
+    assert [(pick.corner, pick.die, pick.code) for pick in picks] == [
+        ("tt", 1, 8), ("tt", 2, 9), ("tt", 3, 6), ("slow", 4, 15), ("fast", 5, 1)]
+    # 495.9 mV at code 8 moves to 495.9 * 125 / 124 at code 9
+    assert picks[1].predicted_mv == pytest.approx(499.8992, abs=1e-4)
+
+
+def test_two_dies_keep_their_codes_in_either_order():
+    forward = {pick.die: pick.code for pick in pick_codes(CASES / "trips_pair.csv")}
+    backward = {pick.die: pick.code for pick in pick_codes(CASES / "trips_pair_reversed.csv")}
+    assert forward == backward == {3: 9, 5: 5}
+
+
+def test_worst_trimmed_die_in_either_order():
+    rows = [{"die": 3, "verified_mv": 503.5}, {"die": 5, "verified_mv": 498.0}]
+    assert worst_trim(rows)["die"] == 3
+    assert worst_trim(rows[::-1])["die"] == 3
+    # below the target counts by its magnitude
+    rows = [{"die": 3, "verified_mv": 501.0}, {"die": 5, "verified_mv": 496.0}]
+    assert worst_trim(rows)["die"] == worst_trim(rows[::-1])["die"] == 5
+
+
+def test_truncated_trips_file_fails():
+    with pytest.raises(MeasurementError, match="cut short"):
+        read_trips(CASES / "trips_truncated.csv")
+
+
+def test_garbled_trips_file_fails():
+    with pytest.raises(MeasurementError, match="trips_garbled.csv:3: unreadable row"):
+        read_trips(CASES / "trips_garbled.csv")
+
+
+def test_miscounted_trips_file_fails():
+    with pytest.raises(MeasurementError, match="2 rows where the closing line counts 3"):
+        read_trips(CASES / "trips_miscounted.csv")
+
+
+def test_missing_trips_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no file of measured trips"):
+        read_trips(tmp_path / "absent.csv")
+
+
+def test_written_trips_read_back(tmp_path):
+    dies = [Die(7, "slow", 492.625), Die(2, "fast", 507.25)]
+    write_trips(tmp_path / "trips.csv", dies)
+    assert read_trips(tmp_path / "trips.csv") == dies
