@@ -6,7 +6,7 @@ from pathlib import Path
 
 from model.divider import CODES, ratio
 from model.spice import simulate
-from model.trim import MeasurementError, falling_trip
+from model.measure import MeasurementError, falling_trip
 
 BOLTZMANN = 1.380649e-23
 

@@ -5,7 +5,7 @@ import pytest
 
 from model.noise import (ABOVE_V, BOLTZMANN, MARGIN_V, SPECTRUM, SWEEP_STEP, band_rms, divider_floor,
                          healthy_state, printed, read_table)
-from model.trim import MeasurementError
+from model.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 
