@@ -1,4 +1,4 @@
-# birail: models, layouts, chain at typical, and the whole sign-off
+# birail: models, layouts, chain at typical, the whole sign-off, and the datasheet plots
 
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -11,8 +11,14 @@ CONFIGS := signoff/birail.toml signoff/detector.toml signoff/comparator.toml
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 GDS := build/gds/birail_detector.gds build/gds/birail_comparator.gds
 PNG := doc/layout-detector.png doc/layout-comparator.png
+PLOTS := build/plots
+PLOT_CORNERS := tt slow fast
+PLOT_TEMPS := 0,27,70
+SIM := signoff sim signoff/birail.toml
+CORNER_VDD := python3 -c 'import sys, tomllib; corners = tomllib.load(open("signoff/birail.limits.toml", "rb"))["corner"]; print(next(c["vdd"] for c in corners if c["name"] == sys.argv[1]))'
 
-.PHONY: all osdi gds png chain check test latchup signoff pending crossings venv divider clean
+.PHONY: all osdi gds png chain check test latchup signoff pending crossings venv divider clean \
+	plots plot-chain plot-hysteresis plot-quiescent plot-model plot-trim
 
 all: osdi gds chain
 
@@ -47,6 +53,41 @@ latchup: $(GDS)
 chain:
 	signoff sim signoff/birail.toml chain --corner tt
 
+# datasheet plots, each from fresh runs under build/plots
+plots: png plot-chain plot-hysteresis plot-quiescent plot-model plot-trim
+
+plot-chain: venv gds
+	rm -rf $(PLOTS)/chain
+	$(SIM) chain --corner tt --out $(PLOTS)/chain
+	$(PYTHON) doc/plots/chain.py $(PLOTS)/chain/spec/chain/tt doc/plot-chain.png
+
+# Each corner's own supply goes in with the temperatures, because the hysteresis row held at
+# 1.08 V would otherwise add a second set of runs at tt and fast.
+plot-hysteresis: venv gds
+	for corner in $(PLOT_CORNERS); do \
+	  vdd=$$($(CORNER_VDD) $$corner) && rm -rf $(PLOTS)/hysteresis-$$corner && \
+	  $(SIM) hysteresis --corner $$corner --at vdd=$$vdd --at temp=$(PLOT_TEMPS) --out $(PLOTS)/hysteresis-$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plots/hysteresis.py $(PLOT_CORNERS:%=$(PLOTS)/hysteresis-%) doc/plot-hysteresis.png
+
+plot-quiescent: venv gds
+	for corner in $(PLOT_CORNERS); do \
+	  rm -rf $(PLOTS)/quiescent-$$corner && \
+	  $(SIM) quiescent --corner $$corner --at temp=$(PLOT_TEMPS) --out $(PLOTS)/quiescent-$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plots/quiescent.py $(PLOT_CORNERS:%=$(PLOTS)/quiescent-%) doc/plot-quiescent.png
+
+plot-model: venv gds
+	for corner in $(PLOT_CORNERS); do \
+	  rm -rf $(PLOTS)/model-$$corner && \
+	  $(SIM) model --corner $$corner --out $(PLOTS)/model-$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plots/model.py $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/model-$(corner)/spec/model/$(corner)/model.csv) doc/plot-model.png
+
+# reads the table that make trim leaves, since a trim run takes far longer than the plots
+plot-trim: venv
+	$(PYTHON) doc/plots/trim.py build/trim/trim.csv doc/plot-trim.png
+
 crossings:
 	python3 benches/crossings.py
 
@@ -57,7 +98,7 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest klayout
+	$(PYTHON) -m pip install --quiet pytest klayout matplotlib
 
 test: venv gds
 	$(PYTHON) -m pytest -q tests

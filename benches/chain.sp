@@ -24,6 +24,11 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(xdut.bod_ok) v(half) v(settled)
 tran 0.2u 4.4m 0 1u
 
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt v(v1p2) v(v0p6) v(xdut.det_ok) v(xdut.bod_ok) v(resetn)
+
 let half = v(half)[0]
 let settled = v(settled)[0]
 let vsafe = v(v1p2) + 1e-9
