@@ -38,14 +38,17 @@ $(OSDI)/r3_cmc.osdi: $(VA)/r3_cmc/r3_cmc.va
 # drawn blocks
 gds: $(GDS)
 
+# The kit's PCell library writes its preprocessed bondpad code to a fixed name in the temp folder
+# and removes it once loaded, so KLayout runs at once (the planted faults' builds) each get their own.
 build/gds/birail_%.gds: layout/%.py
-	mkdir -p build/gds
-	$(KLAYOUT) -r $< -rd out=$@
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd out=$@
 
 png: $(PNG)
 
 doc/layout-%.png: build/gds/birail_%.gds layout/plot.py
-	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
+	mkdir -p build/tmp/png-$*
+	TMPDIR=$(CURDIR)/build/tmp/png-$* $(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
 
 latchup: $(GDS)
 	$(PYTHON) layout/latchup.py $(GDS)
