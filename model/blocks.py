@@ -5,7 +5,7 @@ import re
 
 from model.divider import CODES
 from model.measure import MeasurementError, falling_trip, read_sweep, rising_trip
-from model.spice import header_at, simulate
+from model.spice import BROWNOUT_GUESSES, header_at, simulate
 from model.trip import VREF, Thresholds
 
 # divider operating point, near the trip
@@ -106,15 +106,7 @@ def comparator_deck(header, netlist, source_ohm, folder, tag):
         "cwire_tap tap 0 10f",
         "cwire_cmp_out cmp_out 0 5f",
         "* initial guesses from the healthy state, comparator output high",
-        ".nodeset v(vbp)=0.694 v(xref.vbn)=0.178 v(xref.vc)=0.426 v(xref.nd)=0.189",
-        ".nodeset v(xref.nr)=0.0367 v(xref.nr1)=0.0184 v(xref.pd1)=0.0273 v(xref.pd2)=0.0125",
-        ".nodeset v(xref.sense)={vdd} v(xref.nrdy)=0 v(ready)={vdd}",
-        ".nodeset v(xcmp.tail)=0.736 v(xcmp.tailmid)={vdd - 0.02} v(xcmp.sourcemid)={vdd - 0.02}",
-        ".nodeset v(xcmp.na)=0.0066 v(xcmp.nb)=0.454 v(xcmp.nc)=0.0127",
-        ".nodeset v(xcmp.crossa)=0.0032 v(xcmp.crossb)=0.0021 v(xcmp.diodea)=0.0003 v(xcmp.diodeb)=0.0185",
-        ".nodeset v(cmp_out)={vdd} v(bod_ok)={vdd} v(arm)={vdd}",
-        ".nodeset v(xdgl.r1)={vdd} v(xdgl.r2)={vdd} v(xdgl.r3)={vdd} v(xdgl.cf)={vdd}",
-        ".nodeset v(xdgl.sb)=0 v(xdgl.sn)=0 v(xdgl.sp)=0.146 v(xdgl.gp)={vdd} v(xdgl.readyb)=0",
+        *BROWNOUT_GUESSES,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

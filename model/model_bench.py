@@ -11,9 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.blocks import comparator_thresholds, divider_deck, read_divider  # noqa: E402
 from model.divider import CODES, MID_CODE  # noqa: E402
-from model.measure import MeasurementError  # noqa: E402
 from model.noise import trip_noise_mv  # noqa: E402
-from model.spice import cpu_of_children, macro_deck, macro_trip_mv, simulate  # noqa: E402
+from model.spice import cpu_of_children, macro_deck, macro_trip_mv, run_command_bench, simulate  # noqa: E402
 from model.trip import COLD, HOT, Comparator, TripModel, worst_error  # noqa: E402
 
 COMPARED = (0, MID_CODE, CODES - 1)
@@ -71,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command_bench(main, "model")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
@@ -17,6 +18,19 @@ SWEEP_FROM, SWEEP_TO, SWEEP_STEP = 0.56, 0.44, 0.25e-3
 LEAD_IN = 0.01
 POINTS = round((SWEEP_FROM + LEAD_IN - SWEEP_TO) / SWEEP_STEP) + 1
 OUTPUT = "v(xdut.cmp_out)"
+
+# brown-out path alone in its healthy state, comparator output high: initial guesses from the hysteresis benches
+BROWNOUT_GUESSES = [
+    ".nodeset v(vbp)=0.694 v(xref.vbn)=0.178 v(xref.vc)=0.426 v(xref.nd)=0.189",
+    ".nodeset v(xref.nr)=0.0367 v(xref.nr1)=0.0184 v(xref.pd1)=0.0273 v(xref.pd2)=0.0125",
+    ".nodeset v(xref.sense)={vdd} v(xref.nrdy)=0 v(ready)={vdd}",
+    ".nodeset v(xcmp.tail)=0.736 v(xcmp.tailmid)={vdd - 0.02} v(xcmp.sourcemid)={vdd - 0.02}",
+    ".nodeset v(xcmp.na)=0.0066 v(xcmp.nb)=0.454 v(xcmp.nc)=0.0127",
+    ".nodeset v(xcmp.crossa)=0.0032 v(xcmp.crossb)=0.0021 v(xcmp.diodea)=0.0003 v(xcmp.diodeb)=0.0185",
+    ".nodeset v(cmp_out)={vdd} v(bod_ok)={vdd} v(arm)={vdd}",
+    ".nodeset v(xdgl.r1)={vdd} v(xdgl.r2)={vdd} v(xdgl.r3)={vdd} v(xdgl.cf)={vdd}",
+    ".nodeset v(xdgl.sb)=0 v(xdgl.sn)=0 v(xdgl.sp)=0.146 v(xdgl.gp)={vdd} v(xdgl.readyb)=0",
+]
 
 
 def header_at(text, vdd, temp):
@@ -85,3 +99,12 @@ def macro_trip_mv(folder, tag, code, vdd):
 def cpu_of_children():
     usage = os.times()
     return usage.children_user + usage.children_system
+
+
+def run_command_bench(main, name):
+    """Run a command bench's main; a measurement that can't be trusted ends it with exit code 1."""
+    try:
+        main()
+    except (MeasurementError, KeyError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

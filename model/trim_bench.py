@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.divider import MID_CODE  # noqa: E402
-from model.spice import cpu_of_children, header_at, macro_deck, macro_trip_mv, simulate  # noqa: E402
-from model.trim import Die, MeasurementError, pick_codes, write_trips  # noqa: E402
+from model.spice import cpu_of_children, header_at, macro_deck, macro_trip_mv, run_command_bench, simulate  # noqa: E402
+from model.trim import Die, pick_codes, write_trips  # noqa: E402
 
 # trim tester's conditions
 TRIM_VDD = 1.2
@@ -59,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command_bench(main, "trim")

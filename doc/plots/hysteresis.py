@@ -4,7 +4,7 @@ import math
 
 from matplotlib.lines import Line2D
 
-from runs import CORNER_COLOURS, LIMIT_COLOUR, InputError, figure, need, one_note, row_runs, run, save
+from runs import CORNER_COLOURS, LIMIT_COLOUR, InputError, corner_runs, figure, need, row_runs, run, save
 
 TEMPERATURES = (0.0, 27.0, 70.0)
 CODES = {0: ("s", "--"), 8: ("o", "-"), 15: ("^", ":")}
@@ -36,14 +36,7 @@ def corner_points(out):
 
 
 def main(argv):
-    if len(argv) < 2:
-        raise InputError("usage: hysteresis.py SIM_OUT... OUT.png")
-    outs, png = argv[:-1], argv[-1]
-    corners = [corner_points(out) for out in outs]
-    names = [corner for corner, _, _ in corners]
-    if len(set(names)) != len(names):
-        raise InputError(f"a corner is given twice: {' '.join(names)}")
-    note = one_note([entry for _, _, runs in corners for entry in runs])
+    png, corners, note = corner_runs(argv, "hysteresis.py", corner_points)
 
     fig, axis = figure(4.8)
     axis.axhspan(0, LIMITS_MV[0], color=LIMIT_COLOUR, alpha=0.08, linewidth=0)

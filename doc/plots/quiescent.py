@@ -4,7 +4,7 @@ import math
 
 from matplotlib.lines import Line2D
 
-from runs import CORNER_COLOURS, LIMIT_COLOUR, InputError, deck_parameter, figure, need, one_note, row_runs, run, save
+from runs import CORNER_COLOURS, LIMIT_COLOUR, InputError, corner_runs, deck_parameter, figure, need, row_runs, run, save
 
 TEMPERATURES = (0.0, 27.0, 70.0)
 LIMIT_UA = 0.4
@@ -38,14 +38,7 @@ def corner_points(out):
 
 
 def main(argv):
-    if len(argv) < 2:
-        raise InputError("usage: quiescent.py SIM_OUT... OUT.png")
-    outs, png = argv[:-1], argv[-1]
-    corners = [corner_points(out) for out in outs]
-    names = [corner for corner, _, _ in corners]
-    if len(set(names)) != len(names):
-        raise InputError(f"a corner is given twice: {' '.join(names)}")
-    note = one_note([entry for _, _, runs in corners for entry in runs])
+    png, corners, note = corner_runs(argv, "quiescent.py", corner_points)
 
     fig, axis = figure(5.2)
     axis.axhspan(LIMIT_UA, 1, color=LIMIT_COLOUR, alpha=0.08, linewidth=0)

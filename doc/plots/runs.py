@@ -164,6 +164,18 @@ def one_note(runs):
     return notes.pop()
 
 
+def corner_runs(argv, script, corner_points):
+    """(output PNG, [(corner, points, runs)], netlist note) for scripts that take one sim folder a corner."""
+    if len(argv) < 2:
+        raise InputError(f"usage: {script} SIM_OUT... OUT.png")
+    outs, png = argv[:-1], argv[-1]
+    corners = [corner_points(out) for out in outs]
+    names = [corner for corner, _, _ in corners]
+    if len(set(names)) != len(names):
+        raise InputError(f"a corner is given twice: {' '.join(names)}")
+    return png, corners, one_note([entry for _, _, entries in corners for entry in entries])
+
+
 def figure(height_in, rows=1, columns=1, **options):
     plt.rcParams.update({"font.size": 10, "axes.titlesize": 11, "axes.grid": True, "grid.alpha": 0.3,
                          "legend.fontsize": 9, "legend.framealpha": 0.9})

@@ -1,0 +1,12 @@
+# Hysteresis bench voided at tt with V1P2 at 1.08 V
+
+Seen while making the datasheet's hysteresis plot, when the tt runs also took the supply of the row hysteresis_slow_hot, and run again with `signoff sim signoff/birail.toml hysteresis --corner tt --at vdd=1.08 --at temp=0,70` (2026-12-25, detector and comparator extracted). Neither case is a sign-off corner or one of the crossings, and both lie inside the specification's ranges. The bench voided both runs, as it is meant to when its own check fails, so no hysteresis figure was taken from them.
+
+| case | DC sweeps at codes 0, 8, 15 | check transient at code 8 | verdict |
+|---|---|---|---|
+| tt, 1.08 V, 0 °C | 20.5, 22.25, 23.5 mV | stopped at 4.641 ms, "Timestep too small ... trouble with node v1p2" | no hyst_mv |
+| tt, 1.08 V, 70 °C | 23.75, 27.25, 27.25 mV | rise 524.98 mV against 526.63 mV from the sweep | sweep_error_mv 1.64 against 0.5 allowed |
+
+At 70 °C the first point of the rising sweep at code 8 (V0P6 = 0.47 V) failed Newton, gmin and source stepping, and ngspice took it from its transient fallback (the run's log). The transient's rising trip agrees with the trend of the other figures (25.5 mV at 1.2 V), so the sweep is the one that is off, and hyst8_mv 27.25 mV is not a figure of the circuit. The stop at 0 °C lies in the deglitch filter's charge after the rising trip, like the stop of design note 26, and abstol = 1e-14 is already set.
+
+This is not mended yet. The likely fix for the sweep is the one of the trim bench (design note 32), a lead-in below the rising sweep's first read point, checked against the transient at both cases. The hysteresis at the sign-off corners and at ss, 70 °C and 1.08 V is unaffected, and the datasheet's plot uses each corner's own supply.
