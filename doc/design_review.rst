@@ -32,7 +32,7 @@ come from the logs of the same run.
      - A trip read at RESETN on a slow ramp carries the deglitch delay (2.3 to 2.8 mV), which narrows hysteresis and biases the trim and the model.
      - serious
      - Every trip is read at the comparator output by a DC sweep of V0P6 from the healthy side in 0.25 mV steps with the whole macro loaded; the hysteresis bench checks the code-8 sweep against a 2 mV/ms transient within 0.5 mV and voids the run otherwise.
-     - Hysteresis bench: sweep_error_mv 0.33 mV at tt.
+     - Hysteresis bench: sweep_error_mv 0.33 mV at tt. The trim and model benches read every trip from such a sweep, and the model agrees with them within 0.32 mV (model_agreement, slow).
    * - R4
      - The first CPU budget left out the third trip of every trim run, the extracted configurations and the faults' reruns, and came to 30 to 48 minutes on 8 cores.
      - serious
@@ -67,7 +67,7 @@ come from the logs of the same run.
      - A failed ngspice measure keeps its old value, so a second trip that fails can report the first.
      - minor
      - Every measure has its own name and starts at a failing value; the trim program reads each sweep from its own file, checks the point count and that the sweep starts on the healthy side.
-     - Unit tests of the trim program; the planted swapped transmission gate is not built yet.
+     - Unit tests of the trim program, the trip model and the noise reader (a missing crossing, a cut, garbled or missing file each fail). The swapped transmission gate is not planted, because no gating row would see it: the model takes r from the divider's own run and the trim takes in the shifted input trip (README, Sign-off).
    * - R11
      - rhigh's effective width is w − 0.08 µm, so a resistor drawn from squares at w is 19 % high.
      - minor
@@ -77,7 +77,7 @@ come from the logs of the same run.
      - The plan's ratio range did not give its own trip span.
      - minor
      - r runs from 133/160 (code 0) to 118/160 (code 15) in steps of 1/160.
-     - Hysteresis at codes 0, 8 and 15; divider unit tests.
+     - Hysteresis at codes 0, 8 and 15; divider unit tests; the model bench reads r at every code from the divider's own run and compares the trips at codes 0 and 15 (470.1 and 530.1 mV at tt).
    * - R13
      - A start-up bench could pass a reference that never started, and a start-up keyed on VBN or VBP cannot tell off from running.
      - minor
@@ -102,7 +102,7 @@ come from the logs of the same run.
      - A VREF that settles after V1P2 lets the comparator report a healthy rail while V0P6 is below the trip.
      - serious
      - The port table requires VREF to be within its range whenever V1P2 is above 0.8 V, including after a dropout. The macro has no VREF monitor, so a chip that derives VREF from V1P2 must meet that itself.
-     - README port table. No bench drives a late VREF.
+     - Datasheet port table. No bench drives a late VREF.
    * - L1
      - The comparator's load stacks came from one subcircuit with a width parameter, and netgen flattens such a subcircuit with its default width, so LVS would never compare the 1.25 width ratio that sets the hysteresis.
      - serious
@@ -117,7 +117,7 @@ come from the logs of the same run.
      - A detector fault made in the schematic alone is invisible to the macro's rows once the layout key is set, and a gate swap aimed at lvs repeats signoff's own general case.
      - serious
      - The detector's circuit faults are made in cells/birail_detector.spice and layout/detector.py alike, and ``build`` remakes the GDS. MPG gated from NZ, the planned slip, leaves DET_OK low, so it is caught by the project's row detector_nx_held on NX, and MPG feeding NZ in place of NX is caught by detector_held (design note 17). The layout fault is special to this design: the input-inverter well tied to V0P6, caught by lvs.
-     - faults in signoff/detector.toml: all three caught, MPG gated from NZ by detector_nx_held (NX down to 0.073 V at fast), MPG feeding NZ by detector_held (DET_OK / V1P2 up to 1.002 at tt) and the well on V0P6 by lvs.
+     - faults in signoff/detector.toml: all three caught, MPG gated from NZ by detector_nx_held (NX down to 0.073 V at fast), MPG feeding NZ by detector_held (DET_OK / V1P2 up to 1.002 at tt) and the well on V0P6 by lvs. The comparator's circuit fault, the cross-coupled loads as wide as the diode loads in cells/birail_comparator.spice and layout/comparator.py alike, collapses the hysteresis and is caught by comparator_hysteresis in signoff/comparator.toml (0 mV at every corner).
    * - L4
      - The kit's LU.b passes an N+ area that only touches the 20 µm zone around a tie, while the rule covers every part of the area.
      - serious

@@ -17,85 +17,32 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
                                            beta multiplier   (R-C delay)
 ```
 
-## Results
+doc/datasheet.md describes the macro for a chip designer: ports, operation, the electrical characteristics at every corner, the trip model and the production trim, the noise estimate, the main curves and the two layouts.
 
-Figures from the CI run (`bash .ci/run`) on a clean clone, 2026-12-25, which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml. The corners are the kit's tt, slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives). In every row of the macro the detector and the comparator are simulated as extracted from their layouts (capacitance only), and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. The two rows of the drawn blocks' own configurations simulate the extracted block alone. Each cell is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of the row.
+## Sign-off
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| main_typical: failed checks of the chain | 0 | 0 | | |
-| main_corners: failed checks of the chain | 0 | 0 | 0 | 0 |
-| reset_held_1ms: RESETN / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 1.6e-7 | 9.6e-9 | 6.6e-6 |
-| reset_held_100ms: RESETN / V1P2, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.7e-9 | 5.2e-6 |
-| detector_held_1ms: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 3.7e-7 | 1.2e-7 | 1.2e-5 |
-| detector_held_100ms: DET_OK / V1P2, 100 ms ramp | ≤ 0.1 | 1.8e-7 | 8.5e-9 | 7.3e-6 |
-| release: V0P6 settled to RESETN high | ≤ 200 µs (50 µs stretch) | 15.2 µs | 23.2 µs | 8.0 µs |
-| release_after_100ms: the same after a 100 ms V1P2 ramp | ≤ 200 µs | 10.3 µs | 18.3 µs | 2.5 µs |
-| power_up_plain: RESETN / V1P2 at the end of a plain power-up | ≥ 0.9 | 1.000 | 1.000 | 1.000 |
-| trip_trimmed: 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 497.4 to 502.9 mV | 496.4 to 502.6 mV | 497.6 to 502.6 mV |
-| trip_untrimmed (stretch): the same at code 8 | 475 to 525 mV | 491.4 to 507.1 mV | 489.4 to 506.4 mV | 492.9 to 507.4 mV |
-| hysteresis: codes 0, 8 and 15, the farthest from 25 mV | 15 to 35 mV | 22.25 mV | 22.75 mV | 21.5 mV |
-| hysteresis_slow_hot: the same, ss at 70 °C and 1.08 V | 15 to 35 mV | | 29.75 mV | |
-| rejection_ripple: least RESETN / V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 |
-| rejection_assert: sustained dip to RESETN low | ≤ 30 µs | 13.6 µs | 19.4 µs | 8.6 µs |
-| quiescent: both rails, reset released | ≤ 0.4 µA | 0.170 µA | | |
-| startup: reference current 100 µs after each ramp, against settled | ≤ 10 % | 0.00016 % | 0.00008 % | 0.00010 % |
-| reference_running: settled reference current, both ramps | 12 to 32 nA | 18.7 nA | 12.7 nA | 30.0 nA |
-| model_agreement | ≤ 3 mV | not built | | |
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`bash .ci/run`) builds everything from source and runs `signoff run` on each configuration:
 
-The drawn blocks, each in its own configuration:
+| configuration | kind | what it holds | verdict in the CI run |
+|---|---|---|---|
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the whole macro at tt, slow and fast, with the detector and comparator extracted | SIGNOFF PASS, 19 of 19 spec items met |
+| signoff/detector.toml | analog | DRC, LVS and detector_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught |
 
-| configuration | check or row | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| detector | drc, lvs | zero errors, match | no violation; 14 devices and 4 ports match | | |
-| detector | detector_held: DET_OK / V1P2, 1 ms ramp, 20 samples | ≤ 0.1 | 3.2e-7 | 1.2e-7 | 8.7e-6 |
-| detector | detector_nx_held: lowest NX in the hold, 20 samples | ≥ 0.6 V | 1.018 V | 0.893 V | 1.132 V |
-| detector | faults: three planted slips | each caught | 3 of 3 caught | | |
-| comparator | drc, lvs | zero errors, match | no violation; 85 devices and 6 ports match | | |
-| comparator | comparator_hysteresis: code 8, at V0P6 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV |
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 50b8903, 2026-12-25. It exited 0, with 84 unit tests passed and the latch-up check at 2.6 µm (detector) and 12.5 µm (comparator) against 20 µm. signoff printed two notes on the macro's benches: one held_1ms sample and the rejection bench's DC trip sweep at slow each reached an operating point through ngspice's transient fallback. The figures of every row are in the datasheet's table of electrical characteristics, and every run's full table is written to build/signoff/NAME/spec/table.md.
 
-signoff/birail.toml ends SIGNOFF OPEN with 18 of 19 items of its spec check met, and the one open row, model_agreement, is on signoff/pending. signoff/detector.toml and signoff/comparator.toml end SIGNOFF PASS. detector_nx_held and power_up_plain are rows of the project's own, like detector_held_1ms and the reference rows. One slow sample of held_1ms (sample 13) reached its operating point at t = 0 through ngspice's transient fallback, with both rails at 0 V. At slow the rejection bench's DC sweep, which finds the trip before the transient, also took ten points from the fallback, its first point among them. The trip it found (500.1 mV) equals the falling trip of the hysteresis bench at code 8 (500.1 mV), which starts from the healthy initial guesses.
+The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
-The specification holds reset held and release after extraction, which the macro's rows meet with both drawn blocks extracted. It holds trip, hysteresis, rejection and quiescent current on the schematic, and the macro's rows meet those with the detector and comparator extracted as well, since signoff/birail.toml has no schematic-only run of them. The full table with every value is written to `build/signoff/birail/spec/table.md` by each run.
-
-## Layout
-
-The detector and the comparator are drawn by one KLayout script each (layout/detector.py, layout/comparator.py), which places the kit's SG13_dev PCells and draws plain wires. `make gds` writes build/gds/birail_detector.gds and build/gds/birail_comparator.gds, and `make png` the two pictures below. Every port and every inner net that a bench probes or that benches/healthy.inc names is labelled on metal in the top cell, under its schematic name, and tests/test_labels.py checks this against both GDS files.
-
-| block | size | notes |
+| fault | made in | caught by |
 |---|---|---|
-| detector | 1328 µm² | one row of devices under a two-layer channel. xmp1 sits alone in an n-well tied to nx, the other PMOS share a well on V1P2. CCOUPLE (6 × 6 µm) has its bottom plate on V1P2 and sits above xmp1 to keep the nx track short |
-| comparator | 1876 µm² | the input pair as a cross-quad of 2.5 µm units (ABBA over BAAB) with shorted dummies at the ends, the load stacks in the order diodea, crossb, crossa, diodeb so that na and nb see the same neighbours, CTAP (18.2 × 18.2 µm) inside the cell |
+| MPG gated from NZ in place of NY | detector schematic and layout | detector_nx_held |
+| MPG feeding NZ in place of NX | detector schematic and layout | detector_held |
+| the input inverter's well tied to V0P6 | detector layout | lvs |
+| cross-coupled loads as wide as the diode loads (2.5 µm in place of 3.12 µm) | comparator schematic and layout | comparator_hysteresis, 0 mV at every corner |
 
-Both blocks are ringed by a substrate tie. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted tie (2.6 µm in the detector and 12.5 µm in the comparator, in the CI run, limit 20 µm), because the kit's LU.b passes an area that only touches the 20 µm zone. The wide-metal spacing rules are run by signoff's drc with the specification's values.
+The comparator fault collapses the hysteresis, which is a parameter of the trip model (Vh). A swapped transmission gate in the divider is not planted, because no gating row would see it: the model takes r from the divider's own run and follows it, and the trim takes in the shifted input trip (a swap of the top level makes code 8 tap code 0's unit, about 470 mV, and the pick of code 15 then taps code 7's, about 496 mV, by the ratio table).
 
-![detector layout](doc/layout-detector.png)
-
-![comparator layout](doc/layout-comparator.png)
-
-## Ports
-
-| port | kind | range | notes |
-|---|---|---|---|
-| V1P2 | supply | 1.08 to 1.32 V | supplies every block but the divider |
-| V0P6 | supply, sensed | 0 to 0.66 V | feeds the divider and the detector's input gates, 76 nA in all at tt (quiescent bench of the CI run under Results) |
-| VSS | ground | 0 V | one ground and substrate tie |
-| VREF | input | 0.40 V | gate load only; must be within its range whenever V1P2 is above 0.8 V, also right after a V1P2 dropout, because the macro does not monitor it |
-| TRIM0 to TRIM3 | input | V1P2 logic, static | trip code 0 to 15, 8 untrimmed; must come from V1P2-domain storage, since V0P6 logic would lose the code in the brown-out it trims |
-| RESETN | output | V1P2 logic | low is reset; drives 200 fF of wiring and one inverter on V0P6 |
-
-## Operation
-
-| phase | DET_OK | BOD_OK | RESETN |
-|---|---|---|---|
-| V1P2 ramps (1 µs to 100 ms), V0P6 at 0 | low, the latch powers up in reset | low (READY low, then the tap at 0) | low from V1P2 = 0.8 V on |
-| V0P6 arrives | high once V0P6 passes about 0.3 V | high one deglitch delay after the rising trip | high within 16 µs at tt |
-| V0P6 below the falling trip | stays high | low after the deglitch delay | low within 15 µs at tt |
-| V1P2 dropout | high again if V0P6 is up | low until ARM, then one deglitch delay | low throughout if V0P6 is below the trip |
-
-The tt figures in this table come from the CI run named under Results, with the detector and comparator extracted: DET_OK rose at V0P6 = 0.300 V (chain), RESETN rose 15.2 µs after V0P6 settled (release), and fell 14.2 µs after the dip to 0.44 V (chain) and 13.6 µs after a sustained dip to 40 mV below the trip (rejection).
-
-The falling trip at V0P6 is (VREF + Vos − Vh/2) / r(code), where r runs from 133/160 at code 0 to 118/160 at code 15 in steps of 1/160 and Vh is the comparator's input hysteresis. Code 8 (r = 125/160) trips near 0.500 V.
+`signoff run --release` was tried once on each configuration, in the clean clone of the CI run named above, after that run (2026-12-25). It ends SIGNOFF PASS on all three, with release true in each report.json and no check left out: signoff/birail.toml with 19 of 19 spec items met (1869 s in its spec check), signoff/detector.toml with DRC, LVS, 3 of 3 spec items and 3 of 3 faults caught, and signoff/comparator.toml with DRC, LVS, 2 of 2 spec items and its fault caught. The two rows left on signoff/pending are the project's own (LU.b and the wide-metal script), which signoff does not judge.
 
 ## Simulating birail in a chip
 
@@ -120,10 +67,10 @@ The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the
 | cells/ | one subcircuit a file; `birail.spice` is the top level. `birail_divider.spice` is generated by `gen_divider.py`; the others are hand-written |
 | layout/ | the layout scripts of the two drawn blocks, the latch-up check (`latchup.py`) and the PNG script (`plot.py`) |
 | benches/ | ngspice decks, one per bench, `fixture.inc` with the supplies, VREF, TRIM and RESETN load, `healthy.inc` with the initial guesses for DC runs that start with the rails up (design note 13), and `crossings.py`, which runs the crossings |
-| model/ | the trim program (`trim.py`), the divider's ratio table and the trim bench (`trim_bench.py`) |
+| model/ | the trip model (`trip.py`), the block runs that give its parameters (`blocks.py`), the noise estimate (`noise.py`), the model bench (`model_bench.py`), the trim pick and the file of measured trips (`trim.py`), the trim bench (`trim_bench.py`), `make trim` (`make_trim.py`), the divider's ratio table, and the shared ngspice runner and sweep readers (`spice.py`, `measure.py`) |
 | signoff/ | `birail.toml`, `detector.toml` and `comparator.toml`, the locked limits they include, and `pending` |
-| tests/ | unit tests of the trim program, the divider generator, the latch-up check and the layout labels; inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table, the design notes, the crossing record and the layout pictures |
+| tests/ | unit tests of the trip model, the trim pick, the noise integration, the sweep readers, the divider generator, the latch-up check and the layout labels; inputs in tests/cases, planted faults in tests/faults |
+| doc/ | the datasheet with its plots and their scripts (doc/plots), the design review table, the design notes, the crossing record and the layout pictures |
 
 ## Commands
 
@@ -133,10 +80,10 @@ The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the
 | `make osdi` | the OpenVAF build, compared byte for byte with the kit's shipped psp103.osdi and r3_cmc.osdi, and failing where they differ |
 | `make gds`, `make png` | the two layouts, and their pictures in doc/ |
 | `make latchup` | layout/latchup.py on both GDS files |
+| `make trim` | the production trim of 40 mismatch dies at each corner, with the table in build/trim/trim.csv and a summary (outside CI, recorded in the datasheet) |
+| `make plots` | the datasheet's plots, each from fresh runs under build/plots (the trim plot reads build/trim/trim.csv) |
 | `make crossings` | each block's shortest bench at the crossings, written to doc/crossings.md (outside CI) |
-| `make check` | what CI runs (`bash .ci/run`): the OpenVAF build, both layouts, the unit tests, the latch-up check, the list in signoff/pending and `signoff run` on each configuration |
-
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Today signoff/birail.toml ends SIGNOFF OPEN, with everything that fails on signoff/pending, and signoff/detector.toml and signoff/comparator.toml end SIGNOFF PASS.
+| `make check` | what CI runs: the OpenVAF build, both layouts, the unit tests, the latch-up check, the list in signoff/pending and `signoff run` on each configuration |
 
 signoff loads the kit's compiled models before any OSDI file of the project's. The OpenVAF build is byte for byte the kit's copy (the cmp in `make osdi`), so the models simulated are the ones built from source.
 
@@ -146,8 +93,10 @@ Before the corners were closed, each block's shortest bench ran once at the cros
 
 ## What is not met or not built
 
-signoff/pending is the one list, and CI prints it. In short: the trip model, the model agreement row, `make trim`, the comparator fault that moves a figure of the model, and the datasheet are not written. The specification also asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b and stands in for the kit's rule (a 'tool:' row), while the wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
+signoff/pending is the one list, and CI prints it. Every row and part of the specification is built, and every row of signoff/birail.toml is met. Two rows stay on the list. The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
+
+Outside the sign-off corners, a hysteresis run at tt with V1P2 at 1.08 V was voided twice (design note 35), and at slow the rejection bench's DC trip sweep, which starts from `op` without benches/healthy.inc, takes ten of its points from ngspice's transient fallback. The trip it reads equals the hysteresis bench's falling trip at code 8 (500.1 mV).
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1982 s of wall time on 8 cores, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1703 s in its spec check, signoff/detector.toml about 4 minutes, most of it the three planted faults' reruns (233 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 6636 s of CPU and the three rejection runs 1659 s of ngspice time, as their logs in that run print. They had taken 858 s in the CI run before this one, which simulated every block as a schematic and set abstol = 1e-14 in the chain deck alone. Each bench prints its own CPU time.
+The CI run named under Sign-off took 1974 s of wall time on 8 cores for `make check`, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1682 s in its spec check, then about 4 minutes on signoff/detector.toml, most of it the three planted faults' reruns (229 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 6608 s of CPU, the three rejection runs 1654 s of ngspice time and the three model bench runs 75 s of CPU, as their logs print. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
