@@ -246,7 +246,7 @@ Note that `signoff sim` with `--corner` and `--at` judges every row of the bench
 
 The hysteresis case that failed in the previous crossing run (ss, 70 °C, 1.08 V, where the check transient stopped with "timestep too small") now runs through with `.option abstol=1e-14` in the bench and gave 30.0 mV, with the transient 0.38 mV from the DC sweeps. Design note 26 gives the trace and the fix.
 
-The table below sets the crossings beside the corners. The crossing figures are schematic. The corner values are from the CI run under Results in the README (2026-12-25), in which the detector and the comparator were simulated as extracted from their layouts, so the two columns differ in netlist as well as in conditions.
+The table below sets the crossings beside the corners. The crossing figures are schematic. The corner values are from a CI run of 2026-12-25 (the one named in the README before the datasheet was written, at commit b652315), in which the detector and the comparator were simulated as extracted from their layouts, so the two columns differ in netlist as well as in conditions.
 
 | figure | crossings (this run, schematic) | corners (CI run) | limit |
 |---|---|---|---|
