@@ -5,8 +5,8 @@ import re
 
 from model.divider import CODES
 from model.measure import MeasurementError, falling_trip, read_sweep, rising_trip
-from model.spice import BROWNOUT_GUESSES, header_at, simulate
-from model.trip import VREF, Thresholds
+from model.spice import BROWNOUT_GUESSES, comparator_stage, header_at, simulate, trim_ties
+from model.trip import Thresholds
 
 # divider operating point, near the trip
 DIVIDER_V0P6 = 0.50
@@ -15,16 +15,6 @@ DIVIDER_V0P6 = 0.50
 INPUT_HIGH, INPUT_LOW, INPUT_STEP, INPUT_LEAD_IN = 0.46, 0.34, 0.1e-3, 0.01
 INPUT_POINTS = round((INPUT_HIGH - INPUT_LOW + INPUT_LEAD_IN) / INPUT_STEP) + 1
 COMPARATOR_OUTPUT = "v(cmp_out)"
-
-
-def trim_ties():
-    """TRIM pins tied through 1 kohm to V1P2 or VSS, following .param code as in the bench fixture."""
-    lines = [".param code=8"]
-    for bit in range(4):
-        lines.append(f".param bit{bit}={{floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})}}")
-        lines.append(f"rtrim{bit}h v1p2 trim{bit} {{1k + 1e12*(1 - bit{bit})}}")
-        lines.append(f"rtrim{bit}l trim{bit} 0 {{1k + 1e12*bit{bit}}}")
-    return lines
 
 
 # divider alone
@@ -90,21 +80,10 @@ def comparator_deck(header, netlist, source_ohm, folder, tag):
         header,
         ".option rshunt=1e12",
         f".include {netlist}",
-        "vv1 v1p2_src 0 {vdd}",
-        "rv1 v1p2_src v1p2 10",
-        "cv1 v1p2 0 2.3n",
-        f"vvref vref_src 0 {VREF}",
-        "rvref vref_src vref 50k",
+        *comparator_stage(),
         "* tap through the divider's source resistance",
         f"vin in_src 0 {INPUT_HIGH}",
         f"rin in_src tap {source_ohm:.6g}",
-        "xref v1p2 0 vbp ready birail_reference",
-        "xcmp v1p2 0 tap vref vbp cmp_out birail_comparator",
-        "* deglitch input as the load, READY tied high",
-        "xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch",
-        "cwire_vbp vbp 0 10f",
-        "cwire_tap tap 0 10f",
-        "cwire_cmp_out cmp_out 0 5f",
         "* initial guesses from the healthy state, comparator output high",
         *BROWNOUT_GUESSES,
         ".control",

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasurementError  # noqa: E402
-from model.trim import TARGET_MV, worst_trim  # noqa: E402
-from model.trim_bench import TABLE_HEADER, TRIM_TEMP, TRIM_VDD  # noqa: E402
+from model.trim import TABLE_HEADER, TARGET_MV, Pick, table_row, worst_trim  # noqa: E402
+from model.trim_bench import TRIM_TEMP, TRIM_VDD  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 DIES = 40
@@ -89,7 +89,9 @@ def main():
 
     rows, failures = collect(runs / "spec" / "trim", options.dies)
     options.out.mkdir(parents=True, exist_ok=True)
-    table = [TABLE_HEADER] + [f"{row['die']},{row['corner']},{row['input_mv']:.4f},{row['code']},{row['predicted_mv']:.4f},{row['verified_mv']:.4f}" for row in rows]
+    picks = [(Pick(row["die"], row["corner"], row["input_mv"], row["code"], row["predicted_mv"]), row["verified_mv"])
+             for row in rows]
+    table = [TABLE_HEADER] + [table_row(pick, verified_mv) for pick, verified_mv in picks]
     (options.out / "trim.csv").write_text("\n".join(table) + "\n")
     text = summary(rows, failures, options.dies)
     (options.out / "summary.txt").write_text(text + "\n")

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from model.divider import CODES, ratio
-from model.spice import BROWNOUT_GUESSES, simulate
+from model.spice import BROWNOUT_GUESSES, comparator_stage, simulate, trim_ties
 from model.measure import MeasurementError, falling_trip
 
 BOLTZMANN = 1.380649e-23
@@ -121,36 +121,20 @@ def divider_floor(kelvin, v0p6, current, code):
 
 def circuit(header, netlist, v0p6, code):
     """The brown-out path at code, shared by both decks so that a mismatch seed draws the same die."""
-    ties = []
-    for bit in range(4):
-        value = (code >> bit) & 1
-        ties += [f"rtrim{bit}h v1p2 trim{bit} {1e3 + 1e12 * (1 - value):g}",
-                 f"rtrim{bit}l trim{bit} 0 {1e3 + 1e12 * value:g}"]
     return [
         header,
         f".include {netlist}",
         "",
-        "* supplies through the PMU's source resistance into the decoupling",
-        "vv1 v1p2_src 0 {vdd}",
-        "rv1 v1p2_src v1p2 10",
-        "cv1 v1p2 0 2.3n",
+        "* V0P6 through the PMU's source resistance into the decoupling",
         f"vv0 v0p6_src 0 dc {v0p6:.6f} ac 1",
         "rv0 v0p6_src v0p6 10",
         "cv0 v0p6 0 2n",
         "",
-        "* VREF from the chip, TRIM tied as in the fixture",
-        "vvref vref_src 0 0.4",
-        "rvref vref_src vref 50k",
-        *ties,
+        *comparator_stage(),
         "",
-        "* brown-out path, the deglitch input as the comparator's load",
-        "xref v1p2 0 vbp ready birail_reference",
+        "* divider at code, TRIM tied as in the fixture",
+        *trim_ties(code),
         "xdiv v1p2 v0p6 0 trim0 trim1 trim2 trim3 tap birail_divider",
-        "xcmp v1p2 0 tap vref vbp cmp_out birail_comparator",
-        "xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch",
-        "cwire_vbp vbp 0 10f",
-        "cwire_tap tap 0 10f",
-        "cwire_cmp_out cmp_out 0 5f",
         "",
         "* 1 Tohm on every node, as in the hysteresis benches, so that Newton finds the far side of the flip",
         ".option rshunt=1e12",

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
+from model.trip import VREF
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,6 +32,36 @@ BROWNOUT_GUESSES = [
     ".nodeset v(xdgl.r1)={vdd} v(xdgl.r2)={vdd} v(xdgl.r3)={vdd} v(xdgl.cf)={vdd}",
     ".nodeset v(xdgl.sb)=0 v(xdgl.sn)=0 v(xdgl.sp)=0.146 v(xdgl.gp)={vdd} v(xdgl.readyb)=0",
 ]
+
+
+def trim_ties(code=8):
+    """TRIM pins tied through 1 kohm to V1P2 or VSS, following .param code as in the bench fixture."""
+    lines = [f".param code={code}"]
+    for bit in range(4):
+        lines.append(f".param bit{bit}={{floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})}}")
+        lines.append(f"rtrim{bit}h v1p2 trim{bit} {{1k + 1e12*(1 - bit{bit})}}")
+        lines.append(f"rtrim{bit}l trim{bit} 0 {{1k + 1e12*bit{bit}}}")
+    return lines
+
+
+def comparator_stage():
+    """The comparator on TAP with its reference and its load, wired as at the top level, and its supplies."""
+    return [
+        "* supplies through the PMU's source resistance into the decoupling, VREF from the chip",
+        "vv1 v1p2_src 0 {vdd}",
+        "rv1 v1p2_src v1p2 10",
+        "cv1 v1p2 0 2.3n",
+        f"vvref vref_src 0 {VREF}",
+        "rvref vref_src vref 50k",
+        "",
+        "* comparator biased by the reference, the deglitch input as its load with READY tied high",
+        "xref v1p2 0 vbp ready birail_reference",
+        "xcmp v1p2 0 tap vref vbp cmp_out birail_comparator",
+        "xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch",
+        "cwire_vbp vbp 0 10f",
+        "cwire_tap tap 0 10f",
+        "cwire_cmp_out cmp_out 0 5f",
+    ]
 
 
 def header_at(text, vdd, temp):

@@ -11,6 +11,7 @@ from model.trip import TripModel
 
 TARGET_MV = 500.0
 TRIPS_HEADER = "die,corner,input_mv"
+TABLE_HEADER = "die,corner,input_mv,code,predicted_mv,verified_mv"
 _TRAILER = re.compile(r"^# end of (\d+) dies$")
 
 
@@ -36,18 +37,23 @@ def pick_code(input_mv, target_mv=TARGET_MV):
     The comparator threshold stays put while the code moves the tap, so the model of a die is
     its trip at mid code times r(8), over r(code).
     """
+    return die_model(input_mv).pick(target_mv)
+
+
+def die_model(input_mv):
+    """The trip model of one die, from its trip measured at mid code."""
     if not math.isfinite(input_mv) or input_mv <= 0:
         raise MeasurementError(f"trim input {input_mv} mV is not a trip")
-    return TripModel.from_trip(input_mv, MID_CODE).pick(target_mv)
+    return TripModel.from_trip(input_mv, MID_CODE)
 
 
 def pick_codes(path, target_mv=TARGET_MV):
     """One pick a die, in the order of the file of measured trips."""
     picks = []
     for die in read_trips(path):
-        code = pick_code(die.input_mv, target_mv)
-        predicted = TripModel.from_trip(die.input_mv, MID_CODE).trip_mv(code)
-        picks.append(Pick(die.die, die.corner, die.input_mv, code, predicted))
+        model = die_model(die.input_mv)
+        code = model.pick(target_mv)
+        picks.append(Pick(die.die, die.corner, die.input_mv, code, model.trip_mv(code)))
     return picks
 
 
@@ -96,3 +102,8 @@ def worst_trim(rows, target_mv=TARGET_MV):
     if not rows:
         raise MeasurementError("no trimmed dies")
     return max(rows, key=lambda row: abs(row["verified_mv"] - target_mv))
+
+
+def table_row(pick, verified_mv):
+    """One die of the trim table, under TABLE_HEADER."""
+    return f"{pick.die},{pick.corner},{pick.input_mv:.4f},{pick.code},{pick.predicted_mv:.4f},{verified_mv:.4f}"

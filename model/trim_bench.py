@@ -11,13 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from model.divider import MID_CODE  # noqa: E402
 from model.spice import cpu_of_children, header_at, macro_deck, macro_trip_mv, run_command_bench, simulate  # noqa: E402
-from model.trim import Die, pick_codes, write_trips  # noqa: E402
+from model.trim import TABLE_HEADER, Die, pick_codes, table_row, write_trips  # noqa: E402
 
 # trim tester's conditions
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
-
-TABLE_HEADER = "die,corner,input_mv,code,predicted_mv,verified_mv"
 
 
 def main():
@@ -49,7 +47,7 @@ def main():
         trips.update({each: macro_trip_mv(folder, "run", each, vdd) for each in codes})
     trimmed, untrimmed = trips[code], trips[MID_CODE]
 
-    (folder / "trim.csv").write_text(f"{TABLE_HEADER}\n{die},{corner},{input_mv:.4f},{code},{pick.predicted_mv:.4f},{trimmed:.4f}\n")
+    (folder / "trim.csv").write_text(f"{TABLE_HEADER}\n{table_row(pick, trimmed)}\n")
     print(f"input_mv = {input_mv:.4f}")
     print(f"code = {code}")
     print(f"predicted_mv = {pick.predicted_mv:.4f}")
