@@ -29,7 +29,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | signoff/detector.toml | analog | DRC, LVS and detector_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught |
 | signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 50b8903, 2026-12-25. It exited 0, with 84 unit tests passed and the latch-up check at 2.6 µm (detector) and 12.5 µm (comparator) against 20 µm. signoff printed two notes on the macro's benches: one held_1ms sample and the rejection bench's DC trip sweep at slow each reached an operating point through ngspice's transient fallback. The figures of every row are in the datasheet's table of electrical characteristics, and every run's full table is written to build/signoff/NAME/spec/table.md.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 896f093, 2026-12-25. It exited 0, with 84 unit tests passed and the latch-up check at 2.6 µm (detector) and 12.5 µm (comparator) against 20 µm. signoff printed two notes on the macro's benches: one held_1ms sample and the rejection bench's DC trip sweep at slow each reached an operating point through ngspice's transient fallback. The figures of every row are in the datasheet's table of electrical characteristics, and every run's full table is written to build/signoff/NAME/spec/table.md.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -42,7 +42,7 @@ The planted faults are patches in tests/faults, each applied by signoff to a cop
 
 The comparator fault collapses the hysteresis, which is a parameter of the trip model (Vh). A swapped transmission gate in the divider is not planted, because no gating row would see it: the model takes r from the divider's own run and follows it, and the trim takes in the shifted input trip (a swap of the top level makes code 8 tap code 0's unit, about 470 mV, and the pick of code 15 then taps code 7's, about 496 mV, by the ratio table).
 
-`signoff run --release` was tried once on each configuration, in the clean clone of the CI run named above, after that run (2026-12-25). It ends SIGNOFF PASS on all three, with release true in each report.json and no check left out: signoff/birail.toml with 19 of 19 spec items met (1869 s in its spec check), signoff/detector.toml with DRC, LVS, 3 of 3 spec items and 3 of 3 faults caught, and signoff/comparator.toml with DRC, LVS, 2 of 2 spec items and its fault caught. The two rows left on signoff/pending are the project's own (LU.b and the wide-metal script), which signoff does not judge.
+`signoff run --release` was tried once on each configuration (2026-12-25), in a clean clone of commit 50b8903 after its CI run. The one commit after it that touches code (896f093) makes the model bench's decks share their comparator and TRIM lines and the trim table one row writer, and the CI run named above printed the same value in every row of all three configurations. It ends SIGNOFF PASS on all three, with release true in each report.json and no check left out: signoff/birail.toml with 19 of 19 spec items met (1869 s in its spec check), signoff/detector.toml with DRC, LVS, 3 of 3 spec items and 3 of 3 faults caught, and signoff/comparator.toml with DRC, LVS, 2 of 2 spec items and its fault caught. The two rows left on signoff/pending are the project's own (LU.b and the wide-metal script), which signoff does not judge.
 
 ## Simulating birail in a chip
 
@@ -99,4 +99,4 @@ Outside the sign-off corners, a hysteresis run at tt with V1P2 at 1.08 V was voi
 
 ## CI time
 
-The CI run named under Sign-off took 1974 s of wall time on 8 cores for `make check`, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1682 s in its spec check, then about 4 minutes on signoff/detector.toml, most of it the three planted faults' reruns (229 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 6608 s of CPU, the three rejection runs 1654 s of ngspice time and the three model bench runs 75 s of CPU, as their logs print. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 2274 s of wall time on 8 cores for `make check`, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1919 s in its spec check, then about 5 minutes on signoff/detector.toml, most of it the three planted faults' reruns (289 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 7121 s of CPU, the three rejection runs 2012 s of ngspice time and the three model bench runs 90 s of CPU, as their logs print. An earlier clean-clone run of 50b8903, whose figures were the same in every row, took 1974 s (1682 s in the macro's spec check, 6608 s of trim CPU), so the wall time varies by some minutes from run to run on this machine. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

@@ -62,7 +62,7 @@ The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs
 
 Every figure below is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of its run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs rhigh and cmim) and fast (ff, 1.32 V, 70 °C, bcs passives, V0P6 at 0.66 V). Conditions not named are the benches' own: V1P2 and V0P6 through 10 Ω into 2.3 nF and 2 nF, VREF through 50 kΩ, TRIM tied through 1 kΩ to code 8, and RESETN loaded by 200 fF and one inverter on V0P6.
 
-The source column says what was simulated. "Extracted" is the whole macro with the detector and the comparator extracted from their layouts (capacitance only) and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. signoff's own table labels these rows "on the schematic", while the cells it simulated (cells.spice in each run folder) hold the two extracted blocks. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 50b8903, 2026-12-25, which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, and make trim is the run recorded under Trip point and trim.
+The source column says what was simulated. "Extracted" is the whole macro with the detector and the comparator extracted from their layouts (capacitance only) and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. signoff's own table labels these rows "on the schematic", while the cells it simulated (cells.spice in each run folder) hold the two extracted blocks. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 896f093, 2026-12-25, which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, and make trim is the run recorded under Trip point and trim.
 
 | parameter | conditions | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The trip model in model/trip.py takes r at every code from the divider simulated
 
 Production trim measures each die's falling trip at code 8, 1.2 V and 27 °C, writes it to a file of measured trips, and picks the code whose predicted trip lies nearest 500 mV. For a die the model is its measured threshold (the trip times r(8)) over r(code). The pick then leaves a quantisation error of at most half a step (about ±2 mV), and the remaining spread across supply and temperature comes from the drift of the comparator's hysteresis, described below the table.
 
-One run of it, `make trim` on 2026-12-25 at commit 50b8903, took 2 minutes of wall time (15.4 minutes of CPU) on 8 cores. It measured and trimmed 40 mismatch samples at each process corner (tt, slow and fast MOS with their passives, each at 1.2 V and 27 °C) with the detector and comparator extracted, and wrote build/trim/trim.csv:
+One run of it, `make trim` on 2026-12-25 at commit 50b8903, took 2 minutes of wall time (15.4 minutes of CPU) on 8 cores. At 896f093, where the table's rows are written by one function, tabulating the same runs again (`python3 model/make_trim.py --reuse`) gave the same file byte for byte. It measured and trimmed 40 mismatch samples at each process corner (tt, slow and fast MOS with their passives, each at 1.2 V and 27 °C) with the detector and comparator extracted, and wrote build/trim/trim.csv:
 
 | corner | untrimmed at code 8 | codes picked | trimmed | model against verified trip |
 |---|---|---|---|---|
