@@ -40,7 +40,7 @@ gds: $(GDS)
 
 # The kit's PCell library writes its preprocessed bondpad code to a fixed name in the temp folder
 # and removes it once loaded, so KLayout runs at once (the planted faults' builds) each get their own.
-build/gds/birail_%.gds: layout/%.py
+build/gds/birail_%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd out=$@
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
@@ -11,14 +12,30 @@ from model.trip import VREF
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# every macro sweep runs down from the healthy side in 0.25 mV steps
-SWEEP_FROM, SWEEP_TO, SWEEP_STEP = 0.56, 0.44, 0.25e-3
-
 # The first point of a sweep can still fail Newton and come from ngspice's transient fallback
-# (design note 32), so each sweep starts 10 mV higher and is read from SWEEP_FROM on.
+# (design note 32), so each sweep starts 10 mV above the part that is read.
 LEAD_IN = 0.01
-POINTS = round((SWEEP_FROM + LEAD_IN - SWEEP_TO) / SWEEP_STEP) + 1
 OUTPUT = "v(xdut.cmp_out)"
+
+
+@dataclass(frozen=True)
+class Window:
+    """A DC sweep of V0P6 down from the healthy side, read from `top` to `bottom` and started LEAD_IN above."""
+
+    top: float
+    bottom: float
+    step: float
+
+    @property
+    def points(self):
+        return round((self.top + LEAD_IN - self.bottom) / self.step) + 1
+
+    def command(self):
+        return f"dc vv0 {self.top + LEAD_IN:.4f} {self.bottom:.4f} -{self.step:g}"
+
+
+# every code's trip in one sweep, 0.25 mV steps
+FULL = Window(0.56, 0.44, 0.25e-3)
 
 # brown-out path alone in its healthy state, comparator output high: initial guesses from the hysteresis benches
 BROWNOUT_GUESSES = [
@@ -86,14 +103,8 @@ def simulate(text, folder, tag):
     return log
 
 
-def macro_deck(header, codes, folder, tag):
-    """DC sweeps of V0P6 down through the falling trip at each code, whole macro in the bench fixture."""
-    sweeps = []
-    for code in codes:
-        name = folder / f"{tag}_code{code}.txt"
-        name.unlink(missing_ok=True)
-        sweeps += [f"alterparam code={code}", "reset",
-                   f"dc vv0 {SWEEP_FROM + LEAD_IN:.4f} {SWEEP_TO} -{SWEEP_STEP}", f"wrdata {name} {OUTPUT}"]
+def macro_netlist(header, tag, control):
+    """The whole macro in the bench fixture from its healthy state, with the given control lines."""
     return "\n".join([
         f"* birail trip sweep {tag}",
         header,
@@ -110,21 +121,95 @@ def macro_deck(header, codes, folder, tag):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {OUTPUT}",
-        *sweeps,
-        "rusage time",
+        *control,
         ".endc",
         ".end",
         "",
     ])
 
 
-def macro_trip_mv(folder, tag, code, vdd):
-    """Falling trip at V0P6 where the comparator output crosses V1P2 / 2, read from SWEEP_FROM on."""
-    sweep, values = read_sweep(folder / f"{tag}_code{code}.txt", OUTPUT, POINTS)
-    start = round(LEAD_IN / SWEEP_STEP)
-    if abs(sweep[start] - SWEEP_FROM) > SWEEP_STEP / 2:
-        raise MeasurementError(f"{tag} code {code}: the sweep reaches {sweep[start]} V where {SWEEP_FROM} V was due")
+def sweep_commands(path, code, window):
+    return [f"alterparam code={code}", "reset", window.command(), f"wrdata {path} {OUTPUT}"]
+
+
+def macro_deck(header, codes, folder, tag, window=FULL):
+    """DC sweeps of V0P6 down through the falling trip at each code, whole macro in the bench fixture."""
+    sweeps = []
+    for code in codes:
+        path = folder / f"{tag}_code{code}.txt"
+        path.unlink(missing_ok=True)
+        sweeps += sweep_commands(path, code, window)
+    return macro_netlist(header, tag, sweeps + ["rusage time"])
+
+
+def macro_trip_mv(folder, tag, code, vdd, window=FULL):
+    """Falling trip at V0P6 where the comparator output crosses V1P2 / 2, read from the window's top on."""
+    return sweep_trip_mv(folder / f"{tag}_code{code}.txt", vdd, window)
+
+
+def sweep_trip_mv(path, vdd, window):
+    sweep, values = read_sweep(path, OUTPUT, window.points)
+    start = round(LEAD_IN / window.step)
+    if abs(sweep[start] - window.top) > window.step / 2:
+        raise MeasurementError(f"{path.name}: the sweep reaches {sweep[start]} V where {window.top} V was due")
     return falling_trip(sweep[start:], values[start:], vdd / 2) * 1e3
+
+
+class Session:
+    """One ngspice in pipe mode on the whole macro, so that several sweeps at other codes, supplies and
+    temperatures share one start. Each command's output is read up to a marker and checked for errors."""
+
+    def __init__(self, header, folder, tag):
+        self.folder, self.tag, self.count = folder, tag, 0
+        path = folder / f"{tag}.sp"
+        path.write_text(macro_netlist(header, tag, []))
+        self.log = open(folder / f"{tag}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.temp = None
+
+    def run(self, commands):
+        self.count += 1
+        marker = f"@@ {self.tag} {self.count} done"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}", ""]))
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise MeasurementError(f"ngspice ended during {self.tag} command {self.count}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log.write("".join(lines))
+        self.log.flush()
+        found = ngspice_errors("".join(lines))
+        if found:
+            raise MeasurementError(f"ngspice failed in {self.tag}: {found[0]}")
+
+    def conditions(self, vdd, temp):
+        """Supply and temperature of the sweeps that follow; the die (the header's seed) stays."""
+        self.run([f"alterparam vdd={vdd}"])
+        self.temp = temp
+
+    def trip_mv(self, code, window, vdd):
+        path = self.folder / f"{self.tag}_code{code}_{self.count + 1}.txt"
+        # reset reloads the deck's .temp, so the temperature is set again after it
+        commands = sweep_commands(path, code, window)
+        if self.temp is not None:
+            commands.insert(2, f"option temp={self.temp}")
+        self.run(commands)
+        return sweep_trip_mv(path, vdd, window)
+
+    def close(self):
+        self.run(["rusage time"])
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            raise MeasurementError(f"ngspice exit code {code} in {self.tag}")
 
 
 def cpu_of_children():

@@ -10,12 +10,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.divider import MID_CODE  # noqa: E402
-from model.spice import cpu_of_children, header_at, macro_deck, macro_trip_mv, run_command_bench, simulate  # noqa: E402
+from model.spice import Session, Window, cpu_of_children, header_at, run_command_bench  # noqa: E402
 from model.trim import TABLE_HEADER, Die, pick_codes, table_row, write_trips  # noqa: E402
 
 # trim tester's conditions
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
+
+# Sweep windows, 0.5 mV steps. A sweep must start above the die's rising trip, since a start inside
+# the hysteresis window is bistable. Mid code on the tester lies within 481 to 547 mV at every corner;
+# a sweep around a predicted trip starts the widest hysteresis (35 mV) and 2 mV of drift above it
+# and ends 6 mV below it, past the drift over supply and temperature.
+STEP = 0.5e-3
+INPUT = Window(0.547, 0.481, STEP)
+ABOVE, BELOW = 0.037, 0.006
+
+
+def around(predicted_mv):
+    """The window of a sweep through a predicted falling trip, on the 0.5 mV grid."""
+    centre = round(predicted_mv * 1e-3 / STEP) * STEP
+    return Window(round(centre + ABOVE, 4), round(centre - BELOW, 4), STEP)
 
 
 def main():
@@ -26,25 +40,25 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     # trim input: mid code on the tester
-    simulate(macro_deck(header_at(header, TRIM_VDD, TRIM_TEMP), [MID_CODE], folder, "input"), folder, "input")
-    input_mv = macro_trip_mv(folder, "input", MID_CODE, TRIM_VDD)
+    # One ngspice runs every sweep of the die: it keeps the header's mismatch draw across alterparam
+    # and reset, so the trimmed and untrimmed sweeps simulate the die that was trimmed.
+    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim")
+    input_mv = session.trip_mv(MID_CODE, INPUT, TRIM_VDD)
     die = int(os.environ["SIGNOFF_SEED"])
     corner = os.environ["SIGNOFF_CORNER"]
     write_trips(folder / "trips.csv", [Die(die, corner, input_mv)])
     pick, = pick_codes(folder / "trips.csv")
     code = pick.code
 
-    # the same sample here: the picked code, and mid code untrimmed
-    # Both ngspice runs draw their mismatch from the header's seed in netlist order, so they simulate one
-    # die: with this run's header set to the tester's conditions, sample 14 at tt gave 492.625 mV at
-    # mid code in both runs.
-    # on the tester's own conditions mid code is the input sweep itself
+    # the same die here: the picked code, and mid code untrimmed
+    predicted = {code: pick.predicted_mv, MID_CODE: input_mv}
     on_tester = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
     trips = {MID_CODE: input_mv} if on_tester else {}
-    codes = sorted({code, MID_CODE} - set(trips))
+    codes = sorted(set(predicted) - set(trips))
     if codes:
-        simulate(macro_deck(header, codes, folder, "run"), folder, "run")
-        trips.update({each: macro_trip_mv(folder, "run", each, vdd) for each in codes})
+        session.conditions(vdd, temp)
+        trips.update({each: session.trip_mv(each, around(predicted[each]), vdd) for each in codes})
+    session.close()
     trimmed, untrimmed = trips[code], trips[MID_CODE]
 
     (folder / "trim.csv").write_text(f"{TABLE_HEADER}\n{table_row(pick, trimmed)}\n")

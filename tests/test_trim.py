@@ -5,7 +5,9 @@ import pytest
 
 from model.divider import ratio
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
+from model.spice import LEAD_IN, Window, sweep_trip_mv
 from model.trim import Die, pick_code, pick_codes, read_trips, worst_trim, write_trips
+from model.trim_bench import INPUT, around
 
 CASES = Path(__file__).parent / "cases"
 OUTPUT = "v(xdut.cmp_out)"
@@ -171,3 +173,36 @@ def test_written_trips_read_back(tmp_path):
     dies = [Die(7, "slow", 492.625), Die(2, "fast", 507.25)]
     write_trips(tmp_path / "trips.csv", dies)
     assert read_trips(tmp_path / "trips.csv") == dies
+
+
+# sweep windows
+
+def test_input_window_reaches_from_the_lead_in_past_every_mid_code_trip():
+    assert INPUT.command() == "dc vv0 0.5570 0.4810 -0.0005"
+    assert INPUT.points == 153
+
+
+def test_window_around_a_prediction_starts_above_the_widest_rising_trip():
+    window = around(500.6)
+    # 500.5 mV on the grid: read from 537.5 mV, started at 547.5 mV, down to 494.5 mV
+    assert (window.top, window.bottom) == (0.5375, 0.4945)
+    assert window.top - 0.5006 > 0.035
+    assert window.points == 107
+
+
+def test_window_follows_a_high_and_a_low_prediction():
+    # 523.0 and 477.0 mV on the grid
+    assert around(523.2).top - around(476.8).top == pytest.approx(0.046)
+    assert around(523.2).bottom - around(476.8).bottom == pytest.approx(0.046)
+
+
+def test_sweep_read_from_the_window_top(tmp_path):
+    window = Window(0.5375, 0.4945, 0.5e-3)
+    rows = [window.top + LEAD_IN - index * window.step for index in range(window.points)]
+    # healthy down to 500.25 mV, tripped below: the crossing lies between 500.5 and 500.0 mV
+    lines = [f" v-sweep v({OUTPUT[2:-1]})"] + [f" {v:.10e} {1.2 if v > 0.50025 else 0.0:.10e}" for v in rows]
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert sweep_trip_mv(path, 1.2, window) == pytest.approx(500.25, abs=0.01)
+    with pytest.raises(MeasurementError, match="of 108 points"):
+        sweep_trip_mv(path, 1.2, Window(0.5380, 0.4945, 0.5e-3))
