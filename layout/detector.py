@@ -1,48 +1,16 @@
 # birail_detector layout: one row of devices, a two-layer channel above it, CCOUPLE on top
-import pya
+import os
+import sys
 
-UM = 1000
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Block  # noqa: E402
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("birail_detector")
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "metal1.pin": (8, 2),
-    "via1": (19, 0), "metal2": (10, 0), "metal2.pin": (10, 2), "metal2.text": (10, 25),
-    "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(pya.Box(round(x0 * UM), round(y0 * UM), round(x1 * UM), round(y1 * UM)))
-
-
-def label(name, text, x, y):
-    top.shapes(layer[name]).insert(pya.Text(text, round(x * UM), round(y * UM)))
+block = Block("birail_detector")
+box, extent, via_stack = block.box, block.extent, block.via_stack
 
 
 def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(round(x * UM), round(y * UM))))
-    return cell
-
-
-def extent(cell, name):
-    region = pya.Region(cell.begin_shapes_rec(layer[name]))
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each_merged()]
-
-
-def via_stack(x, y, low, high):
-    # square pads large enough for each metal's minimum area
-    for level in range(low, high):
-        box(f"metal{level}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        box("via1" if level == 1 else f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(f"metal{high}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return block.place((pcell, params), x, y)
 
 
 # devices in row order: name, kind, w, l, drain, gate, source; a well starts with its tie
@@ -168,11 +136,8 @@ for net, (span_left, span_right) in track_span.items():
         continue
     y = track_y[net]
     box("metal2", span_left - 0.2, y - 0.15, span_right + 0.2, y + 0.15)
-    if net in PORTS:
-        box("metal2.pin", span_left - 0.2, y - 0.15, span_left + 0.4, y + 0.15)
-        label("metal2.pin", net, span_left + 0.1, y)
-    else:
-        label("metal2.text", net, span_left + 0.1, y)
+    block.label("metal2", net, span_left + 0.1, y, port=net in PORTS,
+                pin=(span_left - 0.2, y - 0.15, span_left + 0.4, y + 0.15))
 
 # substrate-tie ring, four ptap1 strips joined on Metal1
 strip = 0.78
@@ -187,7 +152,7 @@ place("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}, ring_left, ring_bottom +
 place("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}, ring_right - strip, ring_bottom + strip + 0.6)
 box("metal1", ring_left + 0.14, ring_bottom + 0.14, ring_left + strip - 0.14, ring_top + strip - 0.14)
 box("metal1", ring_right - strip + 0.14, ring_bottom + 0.14, ring_right - 0.14, ring_top + strip - 0.14)
-box("metal1.pin", ring_left + 0.14, ring_bottom + 0.14, ring_left + strip - 0.14, ring_bottom + strip - 0.14)
-label("metal1.pin", "VSS", ring_left + strip / 2, ring_bottom + strip / 2)
+block.label("metal1", "VSS", ring_left + strip / 2, ring_bottom + strip / 2, port=True,
+            pin=(ring_left + 0.14, ring_bottom + 0.14, ring_left + strip - 0.14, ring_bottom + strip - 0.14))
 
-layout.write(out)
+block.write(out)

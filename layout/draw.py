@@ -37,10 +37,10 @@ class Block:
         shape = pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
         self.top.shapes(self.layer(name)).insert(shape)
 
-    def hwire(self, name, x0, x1, y, width):
+    def hwire(self, name, x0, x1, y, width=0.3):
         self.box(name, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 
-    def vwire(self, name, x, y0, y1, width):
+    def vwire(self, name, x, y0, y1, width=0.3):
         self.box(name, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
 
     def via_stack(self, x, y, low, high, pad=0.2):
