@@ -33,7 +33,7 @@ BENCHES = [
     ("hysteresis", "divider and comparator",
      ["hyst0_mv", "hyst8_mv", "hyst15_mv", "fall_mv", "rise_mv", "sweep_error_mv", "hyst_mv"]),
     ("startup", "reference",
-     ["iref_na", "iref_slow_na", "settle_1us_pct", "settle_100ms_pct", "startup_na", "settle_error_pct"]),
+     ["iref_na", "iref_slow_na", "settle_1us_pct", "settle_100ms_pct", "supply_na", "overhead_na", "settle_error_pct"]),
     ("release", "detector",
      ["det_early_ratio", "det_delay_us", "delay_us"]),
     ("held_1ms", "detector (two mismatch samples)",

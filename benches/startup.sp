@@ -8,7 +8,9 @@ vv1 v1p2_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})
 rv1 v1p2_src v1p2 10
 cv1 v1p2 0 2.3n
 
-xref v1p2 0 vbp ready birail_reference
+* the reference draws its supply through its own meter
+vsupply v1p2 v1p2_ref 0
+xref v1p2_ref 0 vbp ready birail_reference
 xcmp v1p2 0 inp vref vbp cmp_out birail_comparator
 vinp inp 0 0.45
 vvref vref_src 0 0.4
@@ -21,7 +23,8 @@ xprobe probe vbp v1p2 v1p2 sg13_lv_pmos w=1u l=4u
 vprobe probe 0 0.6
 
 .control
-save i(vprobe) v(ready) v(v1p2) @n.xref.xms2c.nsg13_lv_nmos[ids]
+set num_threads=1
+save i(vprobe) i(vsupply) v(ready) v(v1p2)
 let fails = 0
 
 * 1 us ramp
@@ -35,11 +38,15 @@ let err_fast = abs(i_early - i_late)/abs(i_late)*100
 echo "iref_na = $&iref_na"
 echo "settle_1us_pct = $&err_fast"
 
-* the start-up leg's own current once running
-let i_startup = 1
-meas tran i_startup avg @n.xref.xms2c.nsg13_lv_nmos[ids] from=2.05m to=2.15m
-let startup_na = i_startup*1e9
-echo "startup_na = $&startup_na"
+* Supply current once running, read at the reference's own meter. overhead_na is what it draws
+* beyond its two branches: the sense leg, the READY buffer's leakage and the mirror's Vds error.
+* The sense leg is not metered alone, because no device current can be read on the drawn block.
+let i_supply = 1
+meas tran i_supply avg i(vsupply) from=2.05m to=2.15m
+let supply_na = i_supply*1e9
+let overhead_na = supply_na - 2*iref_na
+echo "supply_na = $&supply_na"
+echo "overhead_na = $&overhead_na"
 if iref_na < 12
   let fails = fails + 1
 end

@@ -39,14 +39,4 @@ xgp2 BOD_OK sb gp V1P2 sg13_lv_pmos w=0.6u l=0.13u
 xgn1 BOD_OK readyb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xgn2 BOD_OK sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* wire loads, dropped once drawn
-cwire_cf cf VSS 5f
-cwire_sb sb VSS 2f
-cwire_sp sp VSS 1f
-cwire_sn sn VSS 1f
-cwire_gp gp VSS 1f
-cwire_readyb readyb VSS 3f
-cwire_arm ARM VSS 2f
-cwire_bod BOD_OK VSS 5f
-
 .ends birail_deglitch

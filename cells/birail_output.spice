@@ -15,9 +15,4 @@ xnn3 nt ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xop RESETN nb V1P2 V1P2 sg13_lv_pmos w=2u l=0.13u
 xon RESETN nb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* wire loads, dropped once drawn
-cwire_nb nb VSS 2f
-cwire_ns ns VSS 1f
-cwire_nt nt VSS 1f
-
 .ends birail_output

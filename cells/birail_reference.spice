@@ -52,9 +52,4 @@ XMI2N READY NRDY  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 * during the start-up kick.
 XMR READY VBP V1P2 V1P2 sg13_lv_pmos w=0.15u l=4u ng=1 $ weak, long channel
 
-* wire load estimates
-cwire_vbp   VBP   VSS 5f
-cwire_sense SENSE VSS 1f
-cwire_ready READY VSS 2f
-
 .ends birail_reference

@@ -56,10 +56,7 @@ def netlist():
         level = merged
     lines.append("")
 
-    lines.append("* wire loads, dropped once drawn")
-    lines.append("cwire_tap TAP VSS 10f")
-    lines += [f"cwire_tb{bit} tb{bit} VSS 5f" for bit in range(4)]
-    lines += ["", ".ends birail_divider", ""]
+    lines += [".ends birail_divider", ""]
     return "\n".join(lines)
 
 

@@ -29,6 +29,8 @@ For each block we take the shortest bench whose figures depend on it. The refere
 
 The held_1ms rows ask for 20 mismatch samples. `signoff sim` with `--samples 0` runs the deck once with no mismatch and leaves both sampled rows out of its judgement, and `--samples 1` is refused ("--samples 0, or 2 or more"). The crossings therefore run held_1ms with `--samples 2`, the fewest that signoff takes, so signoff judges reset_held_1ms and detector_held_1ms on two mismatch samples at each crossing, not on the 20 of the sign-off corners. Note that `--corner` also puts main_typical, which holds at tt alone in the sign-off configuration, on signoff's table at each crossing, with the limit of main_corners.
 
+The results below come from the last run. The start-up bench then still printed startup_na, the start-up leg's own current read from a device vector. It now prints supply_na and overhead_na, read at the reference's supply source, because no device can be probed once the reference is drawn, and the next `make crossings` writes those columns.
+
 <!-- crossings results begin -->
 
 ## Run
