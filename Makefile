@@ -7,17 +7,20 @@ KIT_OSDI := $(KIT)/libs.tech/ngspice/osdi
 OSDI := build/osdi
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/birail.toml signoff/detector.toml signoff/comparator.toml
+CONFIGS := signoff/birail.toml signoff/macro.toml signoff/detector.toml signoff/comparator.toml \
+	signoff/reference.toml signoff/divider.toml signoff/deglitch.toml signoff/output.toml
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
-GDS := build/gds/birail_detector.gds build/gds/birail_comparator.gds
-PNG := doc/layout-detector.png doc/layout-comparator.png
+BLOCKS := detector reference divider comparator deglitch output
+BLOCK_GDS := $(BLOCKS:%=build/gds/birail_%.gds)
+GDS := $(BLOCK_GDS) build/gds/birail.gds
+PNG := $(BLOCKS:%=doc/layout-%.png) doc/layout-birail.png
 PLOTS := build/plots
 PLOT_CORNERS := tt slow fast
 PLOT_TEMPS := 0,27,70
 SIM := signoff sim signoff/birail.toml
 CORNER_VDD := python3 -c 'import sys, tomllib; corners = tomllib.load(open("signoff/birail.limits.toml", "rb"))["corner"]; print(next(c["vdd"] for c in corners if c["name"] == sys.argv[1]))'
 
-.PHONY: all osdi gds png chain check test latchup signoff pending crossings trim venv divider clean \
+.PHONY: all osdi gds lef png chain check test latchup signoff pending crossings trim venv divider clean \
 	plots plot-chain plot-hysteresis plot-quiescent plot-model plot-trim
 
 all: osdi gds chain
@@ -44,11 +47,29 @@ build/gds/birail_%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd out=$@
 
+# the top level reads the blocks' GDS files from its own folder
+build/gds/birail.gds: layout/birail.py layout/draw.py $(BLOCK_GDS)
+	mkdir -p build/tmp/birail
+	TMPDIR=$(CURDIR)/build/tmp/birail $(KLAYOUT) -r $< -rd out=$@
+
+# LEF abstract of the macro, by Magic
+lef: build/lef/birail.lef
+
+build/lef/birail.lef: build/gds/birail.gds layout/lef.tcl
+	mkdir -p build/lef
+	cd build/lef && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/lef.tcl $(CURDIR)/build/gds/birail.gds birail.lef > lef.log
+	grep -q "^END LIBRARY" $@
+
 png: $(PNG)
 
 doc/layout-%.png: build/gds/birail_%.gds layout/plot.py
 	mkdir -p build/tmp/png-$*
 	TMPDIR=$(CURDIR)/build/tmp/png-$* $(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
+
+doc/layout-birail.png: build/gds/birail.gds layout/plot.py
+	mkdir -p build/tmp/png-birail
+	TMPDIR=$(CURDIR)/build/tmp/png-birail $(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
 
 latchup: $(GDS)
 	$(PYTHON) layout/latchup.py $(GDS)
@@ -110,14 +131,17 @@ $(PYTHON):
 test: venv gds
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# each configuration's wall and CPU time, its children's included
+signoff: gds lef
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config || exit 1; \
+	done
 
 pending:
 	@echo "signoff/pending, every figure not met and every part not built:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-check: osdi gds test latchup pending signoff
+check: osdi gds lef test latchup pending signoff
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * birail chain: power-up, release, brown-out, V1P2 dropouts and power-down
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 .param t0up={2m + v0p6*1m}
 

@@ -36,10 +36,10 @@ xcmp v1p2 0 tap vref vbp cmp_out birail_comparator
 * deglitch input as the load, READY tied high
 xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch
 
-* wire loads between the blocks, as at the top level
-cwire_vbp vbp 0 10f
-cwire_tap tap 0 10f
-cwire_cmp_out cmp_out 0 5f
+* wire loads between the blocks, those of benches/toplevel.inc
+cwire_vbp vbp 0 8f
+cwire_tap tap 0 6f
+cwire_cmp_out cmp_out 0 8f
 
 vhalf half 0 {vdd/2}
 

@@ -17,7 +17,7 @@ xdut v1p2 v0p6 0 det_ok birail_detector
 * DET_OK load: the output NAND3 input and the top level's wiring
 * BOD_OK is low and ARM high, as in the macro while V0P6 is held.
 xload v1p2 0 det_ok 0 v1p2 resetn birail_output
-cwire_det_ok det_ok 0 5f
+cwire_det_ok det_ok 0 6f
 
 .control
 save v(v1p2) v(v0p6) v(det_ok) v(xdut.nx)

@@ -1,6 +1,7 @@
 * birail held_100ms: V1P2 ramp of 100 ms with V0P6 held low
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 * the PMU holds V0P6 through its 1 kohm pull-down
 .param r0src=1k

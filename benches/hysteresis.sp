@@ -1,6 +1,7 @@
 * birail hysteresis: falling and rising trips by DC sweeps at codes 0, 8 and 15, checked by a slow transient
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
@@ -9,6 +10,11 @@
 
 * Newton starts every operating point from the healthy state, the rising sweeps' too. Without it the
 * first points at slow came from ngspice's 10 us transient fallback, not from a DC solution.
+* Each sweep also runs in from 10 mV outside the part that is read, and the output must sit on its
+* own side where reading starts, since a first point can still come from the fallback.
+* The rising sweeps run from just below the falling trip in 0.1 mV steps. At 0.25 mV and more they
+* stepped over the fold onto the unstable branch at tt, 70 C and 1.08 V, and read the rising trip up
+* to 2.3 mV late against the slow transient.
 .include healthy.inc
 
 vv1 v1p2_src 0 {vdd}
@@ -21,15 +27,30 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 save v(v0p6) v(xdut.cmp_out)
 let half = @vhalf[dc]
 set s_half = "$&half"
+let unsettled = 0
 
 * code 0
 alterparam code=0
 reset
-dc vv0 0.51 0.43 -0.25m
+dc vv0 0.52 0.43 -0.25m
+let start0f = 0
+meas dc start0f find v(xdut.cmp_out) at=0.51
+if start0f < half
+  let unsettled = unsettled + 1
+end
 let fall0 = 0
 meas dc fall0 when v(xdut.cmp_out)=$s_half fall=1
 set s_fall0 = "$&fall0"
-dc vv0 0.44 0.53 0.25m
+let low0 = $s_fall0 - 15m
+let high0 = $s_fall0 + 45m
+let read0 = $s_fall0 - 5m
+set s_read0 = "$&read0"
+dc vv0 $&low0 $&high0 0.1m
+let start0r = 1
+meas dc start0r find v(xdut.cmp_out) at=$s_read0
+if start0r > half
+  let unsettled = unsettled + 1
+end
 let rise0 = 1
 meas dc rise0 when v(xdut.cmp_out)=$s_half rise=1
 set s_rise0 = "$&rise0"
@@ -40,11 +61,25 @@ echo "hyst0_mv = $&hyst0_mv"
 * code 15
 alterparam code=15
 reset
-dc vv0 0.57 0.49 -0.25m
+dc vv0 0.58 0.49 -0.25m
+let start15f = 0
+meas dc start15f find v(xdut.cmp_out) at=0.57
+if start15f < half
+  let unsettled = unsettled + 1
+end
 let fall15 = 0
 meas dc fall15 when v(xdut.cmp_out)=$s_half fall=1
 set s_fall15 = "$&fall15"
-dc vv0 0.50 0.59 0.25m
+let low15 = $s_fall15 - 15m
+let high15 = $s_fall15 + 45m
+let read15 = $s_fall15 - 5m
+set s_read15 = "$&read15"
+dc vv0 $&low15 $&high15 0.1m
+let start15r = 1
+meas dc start15r find v(xdut.cmp_out) at=$s_read15
+if start15r > half
+  let unsettled = unsettled + 1
+end
 let rise15 = 1
 meas dc rise15 when v(xdut.cmp_out)=$s_half rise=1
 set s_rise15 = "$&rise15"
@@ -55,11 +90,25 @@ echo "hyst15_mv = $&hyst15_mv"
 * code 8
 alterparam code=8
 reset
-dc vv0 0.54 0.46 -0.25m
+dc vv0 0.55 0.46 -0.25m
+let start8f = 0
+meas dc start8f find v(xdut.cmp_out) at=0.54
+if start8f < half
+  let unsettled = unsettled + 1
+end
 let fall8 = 0
 meas dc fall8 when v(xdut.cmp_out)=$s_half fall=1
 set s_fall8 = "$&fall8"
-dc vv0 0.47 0.56 0.25m
+let low8 = $s_fall8 - 15m
+let high8 = $s_fall8 + 45m
+let read8 = $s_fall8 - 5m
+set s_read8 = "$&read8"
+dc vv0 $&low8 $&high8 0.1m
+let start8r = 1
+meas dc start8r find v(xdut.cmp_out) at=$s_read8
+if start8r > half
+  let unsettled = unsettled + 1
+end
 let rise8 = 1
 meas dc rise8 when v(xdut.cmp_out)=$s_half rise=1
 set s_rise8 = "$&rise8"
@@ -111,10 +160,14 @@ let rise_mv = $s_rise8*1e3
 echo "fall_mv = $&fall_mv"
 echo "rise_mv = $&rise_mv"
 echo "sweep_error_mv = $&sweep_error_mv"
-if sweep_error_mv > 0.5
-  echo "void: the DC sweep and the slow transient disagree by more than 0.5 mV"
+if unsettled > 0
+  echo "void: $&unsettled sweeps start on the wrong side of the comparator where they are read"
 else
-  echo "hyst_mv = $s_hyst"
+  if sweep_error_mv > 0.5
+    echo "void: the DC sweep and the slow transient disagree by more than 0.5 mV"
+  else
+    echo "hyst_mv = $s_hyst"
+  end
 end
 rusage time
 .endc

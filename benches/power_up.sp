@@ -1,6 +1,7 @@
 * birail power_up: plain power-up transient, as a chip-level simulation would run the macro
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 vv1 v1p2_src 0 pwl(0 0 1m {vdd})
 vv0 v0p6_src 0 pwl(0 0 1.5m 0 1.6m {v0p6})

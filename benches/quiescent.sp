@@ -1,6 +1,7 @@
 * birail quiescent: supply current at the macro pins with reset released
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 vv1 v1p2_src 0 pwl(0 0 100u {vdd})
 vv0 v0p6_src 0 pwl(0 0 200u 0 201u {v0p6})

@@ -1,11 +1,16 @@
 * birail rejection: V0P6 dips and V1P2 ripple at the pins, then a sustained dip
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
 .option rshunt=1e12
 .param vtrip=0.5 v1from={vdd}
+
+* Newton starts the trip sweep from the healthy state, and the sweep runs in from 10 mV above the
+* part that is read. Without both, ten points at slow came from ngspice's transient fallback.
+.include healthy.inc
 
 * V1P2: up in 20 us, 50 mV of 10 MHz from 140 us
 vv1 v1p2_ramp 0 dc {v1from} pwl(0 {v1from} 20u {vdd})
@@ -21,14 +26,20 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 .control
 save v(v1p2) v(v0p6) v(resetn) v(xdut.cmp_out) v(half)
 
-* falling trip at code 8 from the healthy side, V1P2 held at vdd
-op
-let half = v(half)
+* falling trip at code 8 from the healthy side, V1P2 held at vdd, read from 0.54 V down
+let half = @vhalf[dc]
 let tenth = half/5
+let misses = 0
 set s_half = "$&half"
 set s_tenth = "$&tenth"
-dc vv0 0.54 0.46 -0.25m
+dc vv0 0.55 0.46 -0.25m
 let trip = 0
+let first = 0
+meas dc first find v(xdut.cmp_out) at=0.54
+if first < half
+  let misses = misses + 1
+  echo "the trip sweep is not on the healthy side at 0.54 V"
+end
 meas dc trip when v(xdut.cmp_out)=$s_half fall=1
 set s_trip = "$&trip"
 let trip_mv = trip*1e3
@@ -81,7 +92,6 @@ echo "dip_mv = $&dip_mv"
 echo "above_mv = $&above_mv"
 echo "width_ns = $&width_ns"
 echo "edge_ns = $&edge_ns"
-let misses = 0
 if ripple_mv < 49.5
   let misses = misses + 1
 end
@@ -98,7 +108,7 @@ if edge_ns > 1
   let misses = misses + 1
 end
 if misses > 0
-  echo "void: the stimulus at the pins misses its definition"
+  echo "void: the trip sweep or the stimulus at the pins misses its definition"
 else
   echo "resetn_min_ratio = $&resetn_min_ratio"
   echo "assert_us = $&assert_us"

@@ -1,6 +1,7 @@
 * birail release: V1P2 ramp with V0P6 held low, then V0P6 steps up in 1 us
 .include ../cells/birail.spice
 .include fixture.inc
+.include toplevel.inc
 
 vv1 v1p2_src 0 pwl(0 0 1m {vdd})
 vv0 v0p6_src 0 pwl(0 0 2m 0 2.001m {v0p6})

@@ -8,13 +8,4 @@ xcmp V1P2 VSS tap VREF vbp cmp_out birail_comparator
 xdgl V1P2 VSS cmp_out ready bod_ok arm birail_deglitch
 xout V1P2 VSS det_ok bod_ok arm RESETN birail_output
 
-* wire loads between blocks, dropped once drawn
-cwire_det_ok det_ok VSS 5f
-cwire_vbp vbp VSS 10f
-cwire_tap tap VSS 10f
-cwire_cmp_out cmp_out VSS 5f
-cwire_ready ready VSS 5f
-cwire_bod_ok bod_ok VSS 5f
-cwire_arm arm VSS 5f
-
 .ends birail

@@ -1,5 +1,9 @@
 # birail_deglitch layout: resistor array under the two MIMs, one device row with its channel below
-import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__))); from draw import Block
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Block, Channel  # noqa: E402
 
 block = Block("birail_deglitch")
 
@@ -26,11 +30,6 @@ DEVICES = [
 TRACKS = ["V1P2", "sn", "sp", "sb", "gp", "readyb", "BOD_OK", "ARM", "cf"]
 PORTS = ["V1P2", "BOD_OK", "ARM"]
 
-PITCH = 0.65
-REGION_GAP = 3.0
-WELL_MARGIN = 0.31
-CHANNEL = 2.6
-TRACK_PITCH = 0.7
 RING = 2.0
 
 # resistor array: 10 segments for each filter resistor, 5 for the READY delay
@@ -52,51 +51,7 @@ CAP_Y = 10.9
 # top-plate islands sit over the array heads, below the Metal5 sheet
 ISLAND_Y = ARRAY_Y + 0.5
 
-columns = []
-wells = []
-x = 0.0
-
-# device row
-for entry in DEVICES:
-    if len(entry) == 2:
-        kind, net = entry
-        if kind == "well":
-            x += REGION_GAP
-            wells.append([x, x + 1.0])
-        else:
-            x += 0.5
-            wells[-1][1] = x + 1.0
-        block.place(("ntap1", {"w": "1u", "l": "1u"}), x, 0.0)
-        columns.append((x + 0.5, 0.5, net))
-        x += 2.0
-        continue
-
-    name, kind, width, length, drain, gate, source = entry
-    device = block.place((kind, {"w": width, "l": length, "ng": "1"}), x, 0.0)
-    metal = sorted(block.extent(device, "metal1"), key=lambda b: b.left)
-    poly = block.extent(device, "poly")[0]
-    active_top = max(b.top for b in block.extent(device, "activ"))
-    left, right = metal[0], metal[-1]
-    source_x = x + left.center().x
-    drain_x = x + right.center().x
-    gate_x = drain_x + PITCH
-
-    # gate taken up and over the drain to a contact of its own column
-    jog = active_top + 0.25
-    block.box("poly", x + poly.left, poly.top, x + poly.right, jog + 0.3)
-    block.box("poly", x + poly.left, jog, gate_x + 0.15, jog + 0.3)
-    block.box("cont", gate_x - 0.08, jog + 0.07, gate_x + 0.08, jog + 0.23)
-    block.box("metal1", gate_x - 0.1, jog + 0.02, gate_x + 0.1, jog + 0.28)
-
-    columns.append((source_x, left.bottom, source))
-    columns.append((drain_x, right.bottom, drain))
-    columns.append((gate_x, jog + 0.02, gate))
-    if kind == "pmos":
-        wells[-1][1] = max(wells[-1][1], x + max(b.right for b in block.extent(device, "activ")))
-    x = gate_x + 0.5
-
-for well_left, well_right in wells:
-    block.box("nwell", well_left - WELL_MARGIN, -WELL_MARGIN, well_right + WELL_MARGIN, 1.0 + WELL_MARGIN)
+columns, _, _ = block.device_row(DEVICES)
 
 # resistor array: straight segments, joined head to head in Metal1
 def segment_x(k):
@@ -134,38 +89,15 @@ for index, net in enumerate(("r1", "r2", "r3")):
     block.label("metal1", net, x_joint, head(k, "bottom")[1])
 
 # channel: a Metal2 track per net, Metal1 verticals from each terminal
-track_y = {net: CHANNEL + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
-track_span = {net: [None, None] for net in TRACKS}
-
-
-def reach(net, column_x):
-    span = track_span[net]
-    span[0] = column_x if span[0] is None else min(span[0], column_x)
-    span[1] = column_x if span[1] is None else max(span[1], column_x)
-
-
-def track_pad(column_x, y):
-    block.box("metal1", column_x - 0.145, y - 0.145, column_x + 0.145, y + 0.145)
-    block.box("via1", column_x - 0.095, y - 0.095, column_x + 0.095, y + 0.095)
-
-
-for column_x, column_y, net in columns:
-    if net == "VSS":
-        # sources on VSS go straight down into the substrate-tie ring
-        block.box("metal1", column_x - 0.1, -RING, column_x + 0.1, column_y + 0.1)
-        continue
-    y = track_y[net]
-    block.box("metal1", column_x - 0.1, column_y, column_x + 0.1, y + 0.145)
-    track_pad(column_x, y)
-    reach(net, column_x)
+channel = Channel(block, TRACKS)
+channel.connect(columns, -RING)
+track_y = channel.y
 
 # array ends that drop onto the channel
 for k, net in ((FILTER_COUNT - 1, "cf"), (FILTER_COUNT + DELAY_COUNT - 1, "ARM")):
     drop_x, drop_y = head(k, "bottom")
-    y = track_y[net]
-    block.box("metal1", drop_x - 0.1, y, drop_x + 0.1, drop_y)
-    track_pad(drop_x, y)
-    reach(net, drop_x)
+    block.box("metal1", drop_x - 0.1, track_y[net], drop_x + 0.1, drop_y)
+    channel.pad(drop_x, net)
 
 # MIMs, bottom plates on one Metal5 sheet tied to VSS
 cap_y = CAP_Y
@@ -179,18 +111,13 @@ block.box("metal5", cf_x + CF_SIDE, cap_y - 0.6, cdly_x, cap_y + CDLY_SIDE + 0.6
 for net, cap_x, side in (("cf", cf_x, CF_SIDE), ("ARM", cdly_x, CDLY_SIDE)):
     island_x = cap_x + side / 2
     block.box("topmetal1", island_x - 1.0, ISLAND_Y - 1.0, island_x + 1.0, cap_y + 3.0)
-    block.box("topvia1", island_x - 0.21, ISLAND_Y - 0.21, island_x + 0.21, ISLAND_Y + 0.21)
-    block.box("metal5", island_x - 0.4, ISLAND_Y - 0.4, island_x + 0.4, ISLAND_Y + 0.4)
+    block.top_via(island_x, ISLAND_Y)
     y = track_y[net]
     block.box("metal5", island_x - 0.15, y, island_x + 0.15, ISLAND_Y)
     block.via_stack(island_x, y, 2, 5)
-    reach(net, island_x)
+    channel.reach(net, island_x)
 
-for net, (span_left, span_right) in track_span.items():
-    y = track_y[net]
-    block.box("metal2", span_left - 0.2, y - 0.15, span_right + 0.2, y + 0.15)
-    block.label("metal2", net, span_left + 0.1, y, port=net in PORTS,
-                pin=(span_left - 0.2, y - 0.15, span_left + 0.4, y + 0.15))
+channel.draw(PORTS)
 
 # substrate-tie ring, four ptap1 strips joined on Metal1
 strip = 0.78
@@ -198,16 +125,7 @@ ring_left = -RING
 ring_right = max(segment_x(FILTER_COUNT + DELAY_COUNT - 1) + 0.7, cdly_x + CDLY_SIDE + 0.6) + 2.0
 ring_bottom = -RING - strip / 2
 ring_top = ARRAY_Y + DELAY_SEGMENT + 0.61 + 1.0
-width = ring_right - ring_left
-side = ring_top - ring_bottom - 2 * strip - 1.2
-block.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{strip}u"}), ring_left, ring_bottom)
-block.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{strip}u"}), ring_left, ring_top)
-block.place(("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}), ring_left, ring_bottom + strip + 0.6)
-block.place(("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}), ring_right - strip, ring_bottom + strip + 0.6)
-block.box("metal1", ring_left + 0.14, ring_bottom + 0.14, ring_left + strip - 0.14, ring_top + strip - 0.14)
-block.box("metal1", ring_right - strip + 0.14, ring_bottom + 0.14, ring_right - 0.14, ring_top + strip - 0.14)
-block.box("metal1", ring_left + 0.14, ring_bottom + 0.14, ring_right - 0.14, ring_bottom + strip - 0.14)
-block.box("metal1", ring_left + 0.14, ring_top + 0.14, ring_right - 0.14, ring_top + strip - 0.14)
+block.tie_ring(ring_left, ring_bottom, ring_right, ring_top, strip)
 block.label("metal1", "VSS", ring_left + strip / 2, ring_bottom + strip / 2, port=True,
             pin=(ring_left + 0.14, ring_bottom + 0.14, ring_left + strip - 0.14, ring_bottom + strip - 0.14))
 

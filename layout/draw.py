@@ -71,6 +71,75 @@ class Block:
         self.top.insert(pya.CellInstArray(cell.cell_index(), transform))
         return cell
 
+    def top_via(self, x, y):
+        """TopVia1 from a Metal5 pad up to TopMetal1, where a MIM's top plate comes down."""
+        self.box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.box("metal5", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+    def device_row(self, devices, pitch=0.65, region_gap=3.0, well_margin=0.31):
+        """One row of devices at y = 0, each gate taken up and over its drain to a contact of its own.
+
+        `devices` holds (name, kind, w, l, drain, gate, source), or ("well", net) for an n-well tie
+        that opens a well and ("tap", net) for one that closes it. Returns the terminals as
+        (x, y, net), the wells as [left, right] and the row's right end.
+        """
+        columns, wells, x = [], [], 0.0
+        for entry in devices:
+            if len(entry) == 2:
+                kind, net = entry
+                if kind == "well":
+                    x += region_gap
+                    wells.append([x, x + 1.0])
+                else:
+                    x += 0.5
+                    wells[-1][1] = x + 1.0
+                self.place(("ntap1", {"w": "1u", "l": "1u"}), x, 0.0)
+                columns.append((x + 0.5, 0.5, net))
+                x += 2.0
+                continue
+
+            name, kind, width, length, drain, gate, source = entry
+            device = self.place((kind, {"w": width, "l": length, "ng": "1"}), x, 0.0)
+            metal = sorted(self.extent(device, "metal1"), key=lambda b: b.left)
+            poly = self.extent(device, "poly")[0]
+            active = self.extent(device, "activ")
+            left, right = metal[0], metal[-1]
+            source_x = x + left.center().x
+            drain_x = x + right.center().x
+            gate_x = drain_x + pitch
+
+            jog = max(b.top for b in active) + 0.25
+            self.box("poly", x + poly.left, poly.top, x + poly.right, jog + 0.3)
+            self.box("poly", x + poly.left, jog, gate_x + 0.15, jog + 0.3)
+            self.box("cont", gate_x - 0.08, jog + 0.07, gate_x + 0.08, jog + 0.23)
+            self.box("metal1", gate_x - 0.1, jog + 0.02, gate_x + 0.1, jog + 0.28)
+
+            columns.append((source_x, left.bottom, source))
+            columns.append((drain_x, right.bottom, drain))
+            columns.append((gate_x, jog + 0.02, gate))
+            if kind == "pmos":
+                wells[-1][1] = max(wells[-1][1], x + max(b.right for b in active))
+            x = gate_x + 0.5
+
+        for well_left, well_right in wells:
+            self.box("nwell", well_left - well_margin, -well_margin, well_right + well_margin, 1.0 + well_margin)
+        return columns, wells, x
+
+    def tie_ring(self, left, bottom, right, top, strip=0.78):
+        """Substrate ties around a block: four ptap1 strips, the sides stopping short of the corners,
+        joined on Metal1. `top` is the lower edge of the top strip."""
+        width = right - left
+        side = top - bottom - 2 * strip - 1.2
+        self.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{strip}u"}), left, bottom)
+        self.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{strip}u"}), left, top)
+        self.place(("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}), left, bottom + strip + 0.6)
+        self.place(("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}), right - strip, bottom + strip + 0.6)
+        inset = 0.14
+        self.box("metal1", left + inset, bottom + inset, left + strip - inset, top + strip - inset)
+        self.box("metal1", right - strip + inset, bottom + inset, right - inset, top + strip - inset)
+        self.box("metal1", left + inset, bottom + inset, right - inset, bottom + strip - inset)
+        self.box("metal1", left + inset, top + inset, right - inset, top + strip - inset)
+
     def extent(self, cell, name):
         """Merged shapes of one layer in a cell, as boxes in um."""
         region = pya.Region(cell.begin_shapes_rec(self.layer(name)))
@@ -78,3 +147,41 @@ class Block:
 
     def write(self, path):
         self.layout.write(path)
+
+
+class Channel:
+    """Metal2 tracks above a device row, one a net, each reached by Metal1 verticals and Via1 pads."""
+
+    def __init__(self, block, tracks, bottom=2.6, pitch=0.7):
+        self.block = block
+        self.y = {net: bottom + k * pitch for k, net in enumerate(tracks)}
+        self.top = bottom + len(tracks) * pitch
+        self.span = {net: [None, None] for net in tracks}
+
+    def reach(self, net, x):
+        span = self.span[net]
+        span[0] = x if span[0] is None else min(span[0], x)
+        span[1] = x if span[1] is None else max(span[1], x)
+
+    def pad(self, x, net):
+        y = self.y[net]
+        self.block.box("metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.block.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.reach(net, x)
+
+    def connect(self, columns, floor):
+        """Every terminal up to its track; sources on VSS go straight down to `floor`, the tie ring."""
+        for x, y, net in columns:
+            if net == "VSS":
+                self.block.box("metal1", x - 0.1, floor, x + 0.1, y + 0.1)
+                continue
+            self.block.box("metal1", x - 0.1, y, x + 0.1, self.y[net] + 0.145)
+            self.pad(x, net)
+
+    def draw(self, ports):
+        for net, (left, right) in self.span.items():
+            if left is None:
+                continue
+            y = self.y[net]
+            self.block.box("metal2", left - 0.2, y - 0.15, right + 0.2, y + 0.15)
+            self.block.label("metal2", net, left + 0.1, y, port=net in ports, pin=(left - 0.2, y - 0.15, left + 0.4, y + 0.15))

@@ -1,5 +1,9 @@
 # birail_output layout: NAND3 and RESETN driver in one row, PMOS over NMOS, inside a substrate-tie ring
-import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__))); from draw import Block
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Block  # noqa: E402
 
 block = Block("birail_output")
 
@@ -83,8 +87,26 @@ stripe(x_out, 1.0, Y_PMOS)
 x_vss = 2 * PITCH + RIGHT + 0.45
 block.vwire("metal1", x_vss, Y_JUMP, -1.6, 0.26)
 
-# n-well, one implant over the PMOS, well tie on the rail
+# kick capacitor beside the row: bottom plate V1P2 from the rail, top plate nb through an island
 well_right = 4 * PITCH + 1.2
+KICK = 3.5
+kick_x, kick_y = well_right + 1.4, 1.9
+block.place(("cmim", {"w": f"{KICK}u", "l": f"{KICK}u"}), kick_x, kick_y)
+x_plate = kick_x + KICK - 1.0
+block.hwire("metal1", 4 * PITCH + 1.2, x_plate, Y_RAIL, 0.4)
+block.via_stack(x_plate, Y_RAIL, 1, 5)
+
+# nb leaves on metal4 above the NAND, clear of the top level's metal3 and metal4 drops
+x_nb_stack = 2 * PITCH + LEFT
+island_x, island_y = well_right - 0.1, kick_y + KICK / 2
+block.via_stack(x_nb_stack, Y_NB, 1, 4)
+block.hwire("metal4", x_nb_stack, island_x, Y_NB, 0.3)
+block.via_stack(island_x, Y_NB, 4, 5)
+block.box("metal5", island_x - 0.15, Y_NB, island_x + 0.15, island_y)
+block.top_via(island_x, island_y)
+block.box("topmetal1", island_x - 1.0, island_y - 1.0, kick_x + 1.5, island_y + 1.0)
+
+# n-well, one implant over the PMOS, well tie on the rail
 block.box("nwell", -0.31, Y_PMOS - 0.31, well_right, Y_RAIL + 0.5)
 block.box("psd", -0.18, Y_PMOS - 0.3, 3 * PITCH + 0.99, Y_PMOS + 2.3)
 block.place(("ntap1", {"w": "1u", "l": "1u"}), 4 * PITCH - 0.2, Y_PMOS + 0.6)
@@ -92,17 +114,9 @@ stripe(4 * PITCH + 0.3, Y_PMOS + 1.2, Y_RAIL)
 
 # substrate-tie ring
 strip = 0.78
-ring_left, ring_right = -1.8, well_right + 1.4
+ring_left, ring_right = -1.8, kick_x + KICK + 0.6 + 1.4
 ring_bottom, ring_top = -2.4, Y_RAIL + 1.6
-width = ring_right - ring_left
-side = ring_top - ring_bottom - 2 * strip - 1.2
-block.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{strip}u"}), ring_left, ring_bottom)
-block.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{strip}u"}), ring_left, ring_top)
-block.place(("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}), ring_left, ring_bottom + strip + 0.6)
-block.place(("ptap1", {"w": f"{strip}u", "l": f"{side:.2f}u"}), ring_right - strip, ring_bottom + strip + 0.6)
-for x0, x1 in ((ring_left, ring_left + strip), (ring_right - strip, ring_right)):
-    block.box("metal1", x0 + 0.14, ring_bottom + 0.14, x1 - 0.14, ring_top + strip - 0.14)
-block.box("metal1", ring_left + 0.14, ring_bottom + 0.14, ring_right - 0.14, ring_bottom + strip - 0.14)
+block.tie_ring(ring_left, ring_bottom, ring_right, ring_top, strip)
 block.vwire("metal1", x_vss, -1.6, ring_bottom + 0.3, 0.26)
 
 # signal ports on metal2 pads, so that the top level reaches them from above

@@ -1,5 +1,9 @@
 # birail_reference layout: rhigh array under CBP on the left, metal3 trunks, four device rows on the right
-import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__))); from draw import Block
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Block  # noqa: E402
 
 block = Block("birail_reference")
 
@@ -237,8 +241,7 @@ block.via_stack(trunk_x["VBP"], vbp_y, 3, 5)
 island_x = trunk_x["V1P2"]
 island_y = plate_top + 1.2
 block.box("topmetal1", island_x - 1.0, CBP_Y + CBP_SIDE - 3.0, island_x + 1.0, island_y + 1.0)
-block.box("topvia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-block.box("metal5", island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
+block.top_via(island_x, island_y)
 block.via_stack(island_x, island_y, 3, 5)
 trunk_points["V1P2"].append(island_y)
 ring_top = max(ring_top, island_y + 1.0)
@@ -253,8 +256,7 @@ track_points[("D", "VSS")].append(cs_x + 1.0)
 sense_y = track_y[("D", "SENSE")]
 cs_island_x = cs_x + CS_SIDE + 1.4
 block.box("topmetal1", cs_x + CS_SIDE - 2.0, sense_y - 1.0, cs_island_x + 1.0, sense_y + 1.0)
-block.box("topvia1", cs_island_x - 0.21, sense_y - 0.21, cs_island_x + 0.21, sense_y + 0.21)
-block.box("metal5", cs_island_x - 0.4, sense_y - 0.4, cs_island_x + 0.4, sense_y + 0.4)
+block.top_via(cs_island_x, sense_y)
 block.via_stack(cs_island_x, sense_y, 2, 5)
 track_points[("D", "SENSE")].append(cs_island_x)
 
@@ -267,14 +269,7 @@ for net, points in trunk_points.items():
     block.vwire("metal3", trunk_x[net], min(points), max(points), 0.3)
 
 # substrate-tie ring
-width = ring_right - RING_LEFT
-side = ring_top - RING_BOTTOM - 2 * STRIP - 1.2
-block.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{STRIP}u"}), RING_LEFT, RING_BOTTOM)
-block.place(("ptap1", {"w": f"{width:.2f}u", "l": f"{STRIP}u"}), RING_LEFT, ring_top)
-block.place(("ptap1", {"w": f"{STRIP}u", "l": f"{side:.2f}u"}), RING_LEFT, RING_BOTTOM + STRIP + 0.6)
-block.place(("ptap1", {"w": f"{STRIP}u", "l": f"{side:.2f}u"}), ring_right - STRIP, RING_BOTTOM + STRIP + 0.6)
-for x0, x1 in ((RING_LEFT, RING_LEFT + STRIP), (ring_right - STRIP, ring_right)):
-    block.box("metal1", x0 + 0.14, RING_BOTTOM + 0.14, x1 - 0.14, ring_top + STRIP - 0.14)
+block.tie_ring(RING_LEFT, RING_BOTTOM, ring_right, ring_top, STRIP)
 
 # ports and inner nets
 block.label("metal1", "VSS", RING_LEFT + STRIP / 2, RING_BOTTOM + STRIP / 2, port=True)

@@ -137,7 +137,8 @@ def circuit(header, netlist, v0p6, code):
         "xdiv v1p2 v0p6 0 trim0 trim1 trim2 trim3 tap birail_divider",
         "",
         "* 1 Tohm on every node, as in the hysteresis benches, so that Newton finds the far side of the flip",
-        ".option rshunt=1e12",
+        "* ngspice has no noise analysis with KLU, which the macro's configuration selects",
+        ".option rshunt=1e12 sparse",
     ]
 
 

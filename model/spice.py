@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
+from model.divider import MID_CODE
 from model.trip import VREF
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,10 +76,21 @@ def comparator_stage():
         "xref v1p2 0 vbp ready birail_reference",
         "xcmp v1p2 0 tap vref vbp cmp_out birail_comparator",
         "xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch",
-        "cwire_vbp vbp 0 10f",
-        "cwire_tap tap 0 10f",
-        "cwire_cmp_out cmp_out 0 5f",
+        *toplevel_loads("vbp", "tap", "cmp_out"),
     ]
+
+
+def toplevel_loads(*nets):
+    """The top level's wire loads of benches/toplevel.inc on the named nets, here at the deck's top."""
+    loads = {}
+    for line in (ROOT / "benches" / "toplevel.inc").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("cwire_"):
+            loads[words[1].removeprefix("xdut.")] = words[3]
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise MeasurementError(f"benches/toplevel.inc has no wire load on {', '.join(missing)}")
+    return [f"cwire_{net} {net} 0 {loads[net]}" for net in nets]
 
 
 def header_at(text, vdd, temp):
@@ -103,16 +115,23 @@ def simulate(text, folder, tag):
     return log
 
 
-def macro_netlist(header, tag, control):
-    """The whole macro in the bench fixture from its healthy state, with the given control lines."""
+def macro_netlist(header, tag, control, guesses=None):
+    """The whole macro in the bench fixture from its healthy state, with the given control lines.
+
+    Initial guesses are those of benches/healthy.inc unless a complete set is given.
+    """
     return "\n".join([
         f"* birail trip sweep {tag}",
         header,
-        ".option rshunt=1e12",
+        # Newton gets 400 iterations for a sweep's first point: with the default 100 it gave up at tt
+        # and gmin stepping took about 5 s of a 6 s sweep. KLU factors the extracted macro's matrix
+        # about 2.7 times faster than the default sparse solver.
+        ".option rshunt=1e12 itl1=400 klu",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT}/cells/birail.spice",
         f".include {ROOT}/benches/fixture.inc",
-        f".include {ROOT}/benches/healthy.inc",
+        f".include {ROOT}/benches/toplevel.inc",
+        *(guesses or [f".include {ROOT}/benches/healthy.inc"]),
         "vv1 v1p2_src 0 {vdd}",
         "vv0 v0p6_src 0 0.5",
         "xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail",
@@ -155,18 +174,60 @@ def sweep_trip_mv(path, vdd, window):
     return falling_trip(sweep[start:], values[start:], vdd / 2) * 1e3
 
 
-class Session:
-    """One ngspice in pipe mode on the whole macro, so that several sweeps at other codes, supplies and
-    temperatures share one start. Each command's output is read up to a marker and checked for errors."""
+def trim_resistances(code):
+    """Values of the fixture's TRIM ties for a code: 1 kohm to the rail that sets each bit."""
+    values = {}
+    for bit in range(4):
+        high = (code >> bit) & 1
+        values[f"rtrim{bit}h"] = 1e3 + 1e12 * (1 - high)
+        values[f"rtrim{bit}l"] = 1e3 + 1e12 * high
+    return values
 
-    def __init__(self, header, folder, tag):
+
+def operating_point_guesses(header, folder, tag, v0p6):
+    """Every node's voltage in the macro's healthy state at the header's conditions, as .nodeset lines.
+
+    A DC sweep starts Newton from the nodesets, not from the last sweep's solution. With only the
+    block outputs and named inner nets of benches/healthy.inc guessed, the first point at another
+    supply or temperature took about 1700 iterations through gmin stepping on the extracted blocks,
+    against 16 from a complete set.
+    """
+    raw = folder / f"{tag}.raw"
+    raw.unlink(missing_ok=True)
+    simulate(macro_netlist(header, tag, ["save all", f"alter vv0 dc={v0p6}", "op", "set filetype=ascii",
+                                         f"write {raw}"]), folder, tag)
+    lines = raw.read_text().split("\n") if raw.is_file() else []
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise MeasurementError(f"{raw.name}: no operating point was written")
+    names = [line.split("\t") for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+    values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    if len(values) != len(names):
+        raise MeasurementError(f"{raw.name}: {len(names)} variables but {len(values)} values")
+    guesses = []
+    for fields, value in zip(names, values):
+        name, kind = fields[2], fields[3]
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            guesses.append(f".nodeset {name}={float(value):.6g}")
+    return guesses
+
+
+class Session:
+    """One ngspice in pipe mode on the whole macro, so that every sweep of a die shares one start.
+
+    The code, supply and temperature change by alter and option, never by reset, so the die's mismatch
+    draw and the healthy state's guesses stay. Each command's output is read up to a marker and checked
+    for errors.
+    """
+
+    def __init__(self, header, folder, tag, v0p6):
         self.folder, self.tag, self.count = folder, tag, 0
+        guesses = operating_point_guesses(header, folder, f"{tag}_guesses", v0p6)
         path = folder / f"{tag}.sp"
-        path.write_text(macro_netlist(header, tag, []))
+        path.write_text(macro_netlist(header, tag, [], guesses=guesses))
         self.log = open(folder / f"{tag}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.temp = None
+        self.code = MID_CODE
 
     def run(self, commands):
         self.count += 1
@@ -190,16 +251,16 @@ class Session:
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the sweeps that follow; the die (the header's seed) stays."""
-        self.run([f"alterparam vdd={vdd}"])
-        self.temp = temp
+        self.run([f"alter vv1 dc={vdd}", f"option temp={temp}"])
 
     def trip_mv(self, code, window, vdd):
         path = self.folder / f"{self.tag}_code{code}_{self.count + 1}.txt"
-        # reset reloads the deck's .temp, so the temperature is set again after it
-        commands = sweep_commands(path, code, window)
-        if self.temp is not None:
-            commands.insert(2, f"option temp={self.temp}")
-        self.run(commands)
+        path.unlink(missing_ok=True)
+        commands = []
+        if code != self.code:
+            commands += [f"alter {name}={value:g}" for name, value in trim_resistances(code).items()]
+            self.code = code
+        self.run(commands + [window.command(), f"wrdata {path} {OUTPUT}"])
         return sweep_trip_mv(path, vdd, window)
 
     def close(self):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.divider import MID_CODE  # noqa: E402
-from model.spice import Session, Window, cpu_of_children, header_at, run_command_bench  # noqa: E402
+from model.spice import LEAD_IN, Session, Window, cpu_of_children, header_at, run_command_bench  # noqa: E402
 from model.trim import TABLE_HEADER, Die, pick_codes, table_row, write_trips  # noqa: E402
 
 # trim tester's conditions
@@ -40,9 +40,9 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     # trim input: mid code on the tester
-    # One ngspice runs every sweep of the die: it keeps the header's mismatch draw across alterparam
-    # and reset, so the trimmed and untrimmed sweeps simulate the die that was trimmed.
-    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim")
+    # One ngspice runs every sweep of the die, so the trimmed and untrimmed sweeps simulate the die
+    # that was trimmed, from guesses taken at the top of the input sweep.
+    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim", INPUT.top + LEAD_IN)
     input_mv = session.trip_mv(MID_CODE, INPUT, TRIM_VDD)
     die = int(os.environ["SIGNOFF_SEED"])
     corner = os.environ["SIGNOFF_CORNER"]

@@ -7,7 +7,8 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 GDS = ROOT / "build" / "gds"
-DRAWN = ["birail_detector", "birail_comparator"]
+BLOCKS = ["birail_detector", "birail_comparator", "birail_reference", "birail_divider", "birail_deglitch", "birail_output"]
+DRAWN = BLOCKS + ["birail"]
 METALS = {8, 10, 30, 50, 67, 126, 134}
 
 
@@ -16,7 +17,7 @@ def instances(text):
     found = {}
     for line in text.lower().splitlines():
         words = line.split()
-        if words and words[0].startswith("x") and words[-1] in DRAWN:
+        if words and words[0].startswith("x") and words[-1] in BLOCKS:
             found[words[0]] = words[-1]
     return found
 
@@ -30,6 +31,17 @@ def inner_nets(text, names):
     return nets
 
 
+def top_nets(text, macro):
+    """Nets of the macro itself probed in a deck, e.g. v(xdut.det_ok), but not v(xdut.xdet.nx)."""
+    if not macro:
+        return set()
+    return {("birail", net) for net in re.findall(r"\bxdut\.(\w+)\b(?!\.)", text.lower())}
+
+
+def holds_the_macro(text):
+    return any(line.split()[:1] == ["xdut"] and line.split()[-1] == "birail" for line in text.lower().splitlines())
+
+
 def wanted_labels():
     top = instances((ROOT / "cells" / "birail.spice").read_text())
     wanted = set()
@@ -37,6 +49,7 @@ def wanted_labels():
         text = path.read_text()
         wanted |= inner_nets(text, top)
         wanted |= inner_nets(text, instances(text))
+        wanted |= top_nets(text, path.suffix == ".inc" or holds_the_macro(text))
     return wanted
 
 
@@ -63,15 +76,18 @@ def top_labels(cell):
     return labels
 
 
-def test_the_benches_name_inner_nets_of_both_blocks():
+def test_the_benches_name_inner_nets_of_the_blocks():
+    # the divider's inner nets are neither probed nor guessed
     cells = {cell for cell, _ in wanted_labels()}
-    assert cells == set(DRAWN)
+    assert cells == set(DRAWN) - {"birail_divider"}
 
 
 def test_instances_and_nets_are_read():
-    text = "xdut a b c birail\nx7 n1 n2 n3 n4 birail_detector\n.nodeset v(x7.nx)=0.06 v(xdut.x7.inb)=0\n"
+    text = "xdut a b c birail\nx7 n1 n2 n3 n4 birail_detector\n.nodeset v(x7.nx)=0.06 v(xdut.x7.inb)=0 v(xdut.tap)=0.4\n"
     assert instances(text) == {"x7": "birail_detector"}
     assert inner_nets(text, instances(text)) == {("birail_detector", "nx"), ("birail_detector", "inb")}
+    assert top_nets(text, holds_the_macro(text)) == {("birail", "tap")}
+    assert top_nets("xdut a b c birail_deglitch\nsave v(xdut.cf)\n", False) == set()
 
 
 @pytest.mark.parametrize("cell", DRAWN)

@@ -9,4 +9,8 @@ Seen while making the datasheet's hysteresis plot, when the tt runs also took th
 
 At 70 °C the first point of the rising sweep at code 8 (V0P6 = 0.47 V) failed Newton, gmin and source stepping, and ngspice took it from its transient fallback (the run's log). The transient's rising trip agrees with the trend of the other figures (25.5 mV at 1.2 V), so the sweep is the one that is off, and hyst8_mv 27.25 mV is not a figure of the circuit. The stop at 0 °C lies in the deglitch filter's charge after the rising trip, like the stop of design note 26, and abstol = 1e-14 is already set.
 
-This is not mended yet. The likely fix for the sweep is the one of the trim bench (design note 32), a lead-in below the rising sweep's first read point, checked against the transient at both cases. The hysteresis at the sign-off corners and at ss, 70 °C and 1.08 V is unaffected, and the datasheet's plot uses each corner's own supply.
+## Fix
+
+Each falling sweep now runs in from 10 mV above the part that is read, and the output must be high where reading starts. Each rising sweep starts 15 mV below the falling trip just found and is read from 5 mV below it, where the output must be low, and it steps 0.1 mV. At 0.25 mV and more the rising sweep at 70 °C stepped over the fold onto the unstable branch and read the rising trip up to 2.3 mV late against the slow transient. A run whose sweeps start on the wrong side is voided before the comparison with the transient.
+
+With every block extracted (`signoff sim signoff/birail.toml hysteresis --corner tt --at vdd=1.08 --at temp=0,70`, 2026-12-25) the run at 0 °C gave 22.25 mV with sweep_error_mv 0.28, and its check transient ran through. At 70 °C the rising sweep at code 8 then started in gmin stepping with the default sparse solver and did not finish in 15 minutes of CPU. With KLU, which signoff/birail.toml selects for every bench, it gave 26.95 mV with sweep_error_mv 0.15 in 32 s of analysis. Both cases are kept as the row hysteresis_typical_low_supply of signoff/birail.toml.
