@@ -131,11 +131,13 @@ $(PYTHON):
 test: venv gds
 	$(PYTHON) -m pytest -q tests
 
-# each configuration's wall and CPU time, its children's included
+# each configuration's wall and CPU time, its children's included; every one runs, and any failure fails
 signoff: gds lef
+	status=0; \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config || exit 1; \
-	done
+	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending, every figure not met and every part not built:"

@@ -258,7 +258,7 @@ class Session:
         path.unlink(missing_ok=True)
         commands = []
         if code != self.code:
-            commands += [f"alter {name}={value:g}" for name, value in trim_resistances(code).items()]
+            commands += [f"alter {name}={value:.10g}" for name, value in trim_resistances(code).items()]
             self.code = code
         self.run(commands + [window.command(), f"wrdata {path} {OUTPUT}"])
         return sweep_trip_mv(path, vdd, window)

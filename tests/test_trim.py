@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from model.divider import ratio
+from model.divider import MID_CODE, ratio
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
-from model.spice import LEAD_IN, Window, sweep_trip_mv
+from model.spice import LEAD_IN, Window, sweep_trip_mv, trim_resistances
 from model.trim import Die, pick_code, pick_codes, read_trips, worst_trim, write_trips
 from model.trim_bench import INPUT, around
 
@@ -206,3 +206,17 @@ def test_sweep_read_from_the_window_top(tmp_path):
     assert sweep_trip_mv(path, 1.2, window) == pytest.approx(500.25, abs=0.01)
     with pytest.raises(MeasurementError, match="of 108 points"):
         sweep_trip_mv(path, 1.2, Window(0.5380, 0.4945, 0.5e-3))
+
+
+def test_trim_ties_follow_the_code_bit_by_bit():
+    ties = trim_resistances(9)
+    assert ties["rtrim0h"] == ties["rtrim3h"] == 1e3
+    assert ties["rtrim1l"] == ties["rtrim2l"] == 1e3
+    assert ties["rtrim0l"] == ties["rtrim1h"] == ties["rtrim2h"] == ties["rtrim3l"] == 1e3 + 1e12
+    assert len(ties) == 8
+
+
+def test_trim_ties_of_mid_code_match_the_fixture():
+    fixture = (Path(__file__).resolve().parent.parent / "benches" / "fixture.inc").read_text()
+    assert ".param r1src=10 r0src=10 code=8" in fixture
+    assert trim_resistances(MID_CODE)["rtrim3h"] == 1e3

@@ -13,4 +13,16 @@ At 70 °C the first point of the rising sweep at code 8 (V0P6 = 0.47 V) failed N
 
 Each falling sweep now runs in from 10 mV above the part that is read, and the output must be high where reading starts. Each rising sweep starts 15 mV below the falling trip just found and is read from 5 mV below it, where the output must be low, and it steps 0.1 mV. At 0.25 mV and more the rising sweep at 70 °C stepped over the fold onto the unstable branch and read the rising trip up to 2.3 mV late against the slow transient. A run whose sweeps start on the wrong side is voided before the comparison with the transient.
 
-With every block extracted (`signoff sim signoff/birail.toml hysteresis --corner tt --at vdd=1.08 --at temp=0,70`, 2026-12-25) the run at 0 °C gave 22.25 mV with sweep_error_mv 0.28, and its check transient ran through. At 70 °C the rising sweep at code 8 then started in gmin stepping with the default sparse solver and did not finish in 15 minutes of CPU. With KLU, which signoff/birail.toml selects for every bench, it gave 26.95 mV with sweep_error_mv 0.15 in 32 s of analysis. Both cases are kept as the row hysteresis_typical_low_supply of signoff/birail.toml.
+With every block extracted (`signoff sim signoff/birail.toml hysteresis --corner tt --at vdd=1.08 --at temp=0,70`, 2026-12-25) the run at 0 °C gave 22.25 mV with sweep_error_mv 0.28, and its check transient ran through. At 70 °C the rising sweep at code 8 then started in gmin stepping with the default sparse solver and did not finish in 15 minutes of CPU. With KLU, which signoff/birail.toml selects for every bench, it gave 26.95 mV with sweep_error_mv 0.15 in 32 s of analysis. Both cases are kept as rows of signoff/birail.toml, hysteresis_typical_low_supply_cold and hysteresis_typical_low_supply_hot.
+
+## Still open at 70 °C
+
+The clean-clone CI run of db4a16c (2026-12-25), after the output's kick capacitor was added (design note 40), voided the 70 °C run again. The DC circuit is the same, since a capacitor carries no DC current, and codes 0 and 15 gave the same 23.85 and 26.95 mV. At code 8 the rising sweep's first point came from ngspice's transient fallback, and the point where the comparator flips up (0.5253 V) failed Newton, gmin stepping, source stepping and the fallback ("Timestep too small ... trouble with node v1p2"), so the sweep ended before its crossing. KLU also reported a singular matrix at the divider's tree node t0_1 at each rising sweep. Attempts on copies of that run's deck:
+
+| change | code 8 rising sweep | hyst_mv | verdict |
+|---|---|---|---|
+| none (KLU) | stops at 0.5253 V | none | void |
+| itl2 = 200, and with itl1 = 1000 | stops at 0.5263 V with the crossing inside | 26.95 | an ngspice error voids the run |
+| the default sparse solver for this deck | runs through, first points from the transient fallback | 27.85 | code 15 reads 0.9 mV above the KLU run |
+
+The sparse solver gave a figure, but at code 15 it disagrees with KLU by 0.9 mV, and only code 8 is checked against the transient, so neither reading can be taken for the circuit's. The row for 70 °C stays on signoff/pending with its best figure. A rising trip read from a slow transient at every code, or from one DC analysis that turns V0P6 back up without a cold start in the tripped state, would avoid the failing operating point.
