@@ -1,5 +1,6 @@
 """Running ngspice on the run's header and netlist, and the whole macro's trip sweeps."""
 
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # The first point of a sweep can still fail Newton and come from ngspice's transient fallback
 # (design note 32), so each sweep starts 10 mV above the part that is read.
 LEAD_IN = 0.01
+# a sweep refused for its start is run once more from this much higher
+RETRY = 0.01
 OUTPUT = "v(xdut.cmp_out)"
 
 
@@ -27,12 +30,11 @@ class Window:
     bottom: float
     step: float
 
-    @property
-    def points(self):
-        return round((self.top + LEAD_IN - self.bottom) / self.step) + 1
+    def points(self, start_above=0.0):
+        return round((self.top + LEAD_IN + start_above - self.bottom) / self.step) + 1
 
-    def command(self):
-        return f"dc vv0 {self.top + LEAD_IN:.4f} {self.bottom:.4f} -{self.step:g}"
+    def command(self, start_above=0.0):
+        return f"dc vv0 {self.top + LEAD_IN + start_above:.4f} {self.bottom:.4f} -{self.step:g}"
 
 
 # every code's trip in one sweep, 0.25 mV steps
@@ -166,9 +168,9 @@ def macro_trip_mv(folder, tag, code, vdd, window=FULL):
     return sweep_trip_mv(folder / f"{tag}_code{code}.txt", vdd, window)
 
 
-def sweep_trip_mv(path, vdd, window):
-    sweep, values = read_sweep(path, OUTPUT, window.points)
-    start = round(LEAD_IN / window.step)
+def sweep_trip_mv(path, vdd, window, start_above=0.0):
+    sweep, values = read_sweep(path, OUTPUT, window.points(start_above))
+    start = round((LEAD_IN + start_above) / window.step)
     if abs(sweep[start] - window.top) > window.step / 2:
         raise MeasurementError(f"{path.name}: the sweep reaches {sweep[start]} V where {window.top} V was due")
     return falling_trip(sweep[start:], values[start:], vdd / 2) * 1e3
@@ -184,25 +186,33 @@ def trim_resistances(code):
     return values
 
 
-def operating_point_guesses(header, folder, tag, v0p6):
-    """Every node's voltage in the macro's healthy state at the header's conditions, as .nodeset lines.
+def operating_point_guesses(header, folder, tag, v0p6, vdd, temp, header_temp):
+    """Every node's voltage in the macro's healthy state at the given supply and temperature, as
+    .nodeset lines.
 
     A DC sweep starts Newton from the nodesets, not from the last sweep's solution. With only the
     block outputs and named inner nets of benches/healthy.inc guessed, the first point at another
     supply or temperature took about 1700 iterations through gmin stepping on the extracted blocks,
-    against 16 from a complete set.
+    against 16 from a complete set. The set is taken at the sweeps' own conditions, reached from the
+    header's temperature by a DC sweep of temperature, since a cold start there can still fail
+    (design note 44).
     """
     raw = folder / f"{tag}.raw"
     raw.unlink(missing_ok=True)
-    simulate(macro_netlist(header, tag, ["save all", f"alter vv0 dc={v0p6}", "op", "set filetype=ascii",
+    steps = max(1, math.ceil(abs(temp - header_temp) / 10))
+    step = (temp - header_temp) / steps if temp != header_temp else 1
+    simulate(macro_netlist(header, tag, ["save all", f"alter vv0 dc={v0p6}", f"alter vv1 dc={vdd}",
+                                         f"dc temp {header_temp} {temp} {step:g}", "set filetype=ascii",
                                          f"write {raw}"]), folder, tag)
     lines = raw.read_text().split("\n") if raw.is_file() else []
     if "Variables:" not in lines or "Values:" not in lines:
         raise MeasurementError(f"{raw.name}: no operating point was written")
     names = [line.split("\t") for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-    values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
-    if len(values) != len(names):
-        raise MeasurementError(f"{raw.name}: {len(names)} variables but {len(values)} values")
+    # each point is its index and then a value a line; the last point holds the sweep's own conditions
+    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if not names or len(tokens) % (len(names) + 1):
+        raise MeasurementError(f"{raw.name}: {len(names)} variables do not divide {len(tokens)} values")
+    values = tokens[-len(names):]
     guesses = []
     for fields, value in zip(names, values):
         name, kind = fields[2], fields[3]
@@ -219,15 +229,16 @@ class Session:
     for errors.
     """
 
-    def __init__(self, header, folder, tag, v0p6):
+    def __init__(self, header, folder, tag, v0p6, vdd, temp, header_temp):
         self.folder, self.tag, self.count = folder, tag, 0
-        guesses = operating_point_guesses(header, folder, f"{tag}_guesses", v0p6)
+        guesses = operating_point_guesses(header, folder, f"{tag}_guesses", v0p6, vdd, temp, header_temp)
         path = folder / f"{tag}.sp"
         path.write_text(macro_netlist(header, tag, [], guesses=guesses))
         self.log = open(folder / f"{tag}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.code = MID_CODE
+        self.retries = 0
 
     def run(self, commands):
         self.count += 1
@@ -254,14 +265,27 @@ class Session:
         self.run([f"alter vv1 dc={vdd}", f"option temp={temp}"])
 
     def trip_mv(self, code, window, vdd):
+        """The falling trip read from the window's top down. A sweep that starts past the trip is run
+        once more from RETRY higher, and a second miss fails the run.
+
+        The first point can still fail Newton, gmin and source stepping, and ngspice then takes the
+        end of its 10 us transient fallback, with the comparator or the filter unsettled (design note 44).
+        """
+        if code != self.code:
+            self.run([f"alter {name}={value:.10g}" for name, value in trim_resistances(code).items()])
+            self.code = code
+        try:
+            return self.sweep(code, window, vdd)
+        except MeasurementError as first:
+            self.retries += 1
+            self.log.write(f"* sweep at code {code} refused ({first}), run again from {RETRY * 1e3:g} mV higher\n")
+            return self.sweep(code, window, vdd, RETRY)
+
+    def sweep(self, code, window, vdd, start_above=0.0):
         path = self.folder / f"{self.tag}_code{code}_{self.count + 1}.txt"
         path.unlink(missing_ok=True)
-        commands = []
-        if code != self.code:
-            commands += [f"alter {name}={value:.10g}" for name, value in trim_resistances(code).items()]
-            self.code = code
-        self.run(commands + [window.command(), f"wrdata {path} {OUTPUT}"])
-        return sweep_trip_mv(path, vdd, window)
+        self.run([window.command(start_above), f"wrdata {path} {OUTPUT}"])
+        return sweep_trip_mv(path, vdd, window, start_above)
 
     def close(self):
         self.run(["rusage time"])

@@ -41,8 +41,9 @@ def main():
 
     # trim input: mid code on the tester
     # One ngspice runs every sweep of the die, so the trimmed and untrimmed sweeps simulate the die
-    # that was trimmed, from guesses taken at the top of the input sweep.
-    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim", INPUT.top + LEAD_IN)
+    # that was trimmed, from guesses taken at this run's supply and temperature.
+    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim", INPUT.top + LEAD_IN, vdd, temp,
+                      TRIM_TEMP)
     input_mv = session.trip_mv(MID_CODE, INPUT, TRIM_VDD)
     die = int(os.environ["SIGNOFF_SEED"])
     corner = os.environ["SIGNOFF_CORNER"]
@@ -67,6 +68,7 @@ def main():
     print(f"predicted_mv = {pick.predicted_mv:.4f}")
     print(f"trip_mv = {trimmed:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
+    print(f"retried_sweeps = {session.retries}")
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.2f}")
 
 

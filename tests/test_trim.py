@@ -5,7 +5,7 @@ import pytest
 
 from model.divider import MID_CODE, ratio
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
-from model.spice import LEAD_IN, Window, sweep_trip_mv, trim_resistances
+from model.spice import LEAD_IN, RETRY, Window, sweep_trip_mv, trim_resistances
 from model.trim import Die, pick_code, pick_codes, read_trips, worst_trim, write_trips
 from model.trim_bench import INPUT, around
 
@@ -179,7 +179,7 @@ def test_written_trips_read_back(tmp_path):
 
 def test_input_window_reaches_from_the_lead_in_past_every_mid_code_trip():
     assert INPUT.command() == "dc vv0 0.5570 0.4810 -0.0005"
-    assert INPUT.points == 153
+    assert INPUT.points() == 153
 
 
 def test_window_around_a_prediction_starts_above_the_widest_rising_trip():
@@ -187,7 +187,7 @@ def test_window_around_a_prediction_starts_above_the_widest_rising_trip():
     # 500.5 mV on the grid: read from 537.5 mV, started at 547.5 mV, down to 494.5 mV
     assert (window.top, window.bottom) == (0.5375, 0.4945)
     assert window.top - 0.5006 > 0.035
-    assert window.points == 107
+    assert window.points() == 107
 
 
 def test_window_follows_a_high_and_a_low_prediction():
@@ -198,7 +198,7 @@ def test_window_follows_a_high_and_a_low_prediction():
 
 def test_sweep_read_from_the_window_top(tmp_path):
     window = Window(0.5375, 0.4945, 0.5e-3)
-    rows = [window.top + LEAD_IN - index * window.step for index in range(window.points)]
+    rows = [window.top + LEAD_IN - index * window.step for index in range(window.points())]
     # healthy down to 500.25 mV, tripped below: the crossing lies between 500.5 and 500.0 mV
     lines = [f" v-sweep v({OUTPUT[2:-1]})"] + [f" {v:.10e} {1.2 if v > 0.50025 else 0.0:.10e}" for v in rows]
     path = tmp_path / "sweep.txt"
@@ -206,6 +206,18 @@ def test_sweep_read_from_the_window_top(tmp_path):
     assert sweep_trip_mv(path, 1.2, window) == pytest.approx(500.25, abs=0.01)
     with pytest.raises(MeasurementError, match="of 108 points"):
         sweep_trip_mv(path, 1.2, Window(0.5380, 0.4945, 0.5e-3))
+
+
+def test_a_sweep_run_again_from_higher_is_read_from_the_same_top(tmp_path):
+    window = Window(0.5375, 0.4945, 0.5e-3)
+    rows = [window.top + LEAD_IN + RETRY - index * window.step for index in range(window.points(RETRY))]
+    lines = [f" v-sweep v({OUTPUT[2:-1]})"] + [f" {v:.10e} {1.2 if v > 0.50025 else 0.0:.10e}" for v in rows]
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert window.points(RETRY) == window.points() + round(RETRY / window.step)
+    assert sweep_trip_mv(path, 1.2, window, RETRY) == pytest.approx(500.25, abs=0.01)
+    with pytest.raises(MeasurementError):
+        sweep_trip_mv(path, 1.2, window)
 
 
 def test_trim_ties_follow_the_code_bit_by_bit():
