@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3. The layout plan
-got a review of its own, whose cases are L1 to L5.
+got a review of its own, whose cases are L1 to L5, and so did the plan for the whole macro, whose cases are M1 to M4.
 Each finding below names the failing case, how serious it is, what was changed, and the bench or row
-that now covers it. Figures are at tt unless a corner is named, from the CI run named in the README (``signoff run`` on
-signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, 2026-12-25), in which the detector and
-comparator are extracted and the other blocks are schematics. Figures that a bench prints but no row holds
+that now covers it. Figures of R1 to L5 are at tt unless a corner is named, from the clean-clone CI run of 896f093
+(``signoff run`` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, 2026-12-25), in which the
+detector and comparator are extracted and the other blocks are schematics. Figures of M1 to M4 come from the CI run
+named in the README, with every block drawn and extracted. Figures that a bench prints but no row holds
 come from the logs of the same run.
 
 .. list-table::
@@ -128,3 +129,24 @@ come from the logs of the same run.
      - minor
      - The drawn blocks are whole subcircuits without wire-load estimates. Design note 14 compares NX's extracted capacitance (5.85 fF of wiring, ``signoff extract signoff/detector.toml``, 2026-12-25) with the estimate, and shows that about 6 fF more for the missing well moves NX by at most 15 mV.
      - detector_held and detector_nx_held, extracted, at every corner: DET_OK / V1P2 at most 8.7e-6 and NX at least 0.893 V over 20 samples a corner.
+   * - M1
+     - The CI, which may run on 2 cores and must finish within 120 minutes, had no CPU budget, and a clean-clone run of 2dbc6ca already spent about 120 core-minutes in signoff/birail.toml, most of it in the trim's full-range sweeps.
+     - serious
+     - A budget of 180 core-minutes for the whole CI and 75 for each macro configuration. The trim sweeps a window around each trip at 0.5 mV (557 to 481 mV for the input, about 53 mV around each prediction) in one ngspice session a die, from complete guesses taken at the run's own supply and temperature (design notes 39 and 44), and the macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
+     - The README's CI time: the CI run took 146.5 core-minutes in all, under the 180 of the budget, and signoff/birail.toml 125, over its 75 (design note 43). The trim took 3237 s of CPU there, against 4517 s in the run of 2dbc6ca.
+   * - M2
+     - benches/startup.sp read startup_na from a device vector of the reference, which ngspice reads as 0 without a word once the reference is drawn and its devices are renumbered.
+     - minor
+     - The reference draws its supply through a source of its own, and the bench prints supply_na and overhead_na from it. No deck probes a device.
+     - The startup bench on the extracted reference: on the extracted reference of signoff/reference.toml, supply_na is 37.7, 25.4 and 63.9 nA at tt, slow and fast and overhead_na 0.50, 0.12 and 4.27 nA, and reference_startup is at most 0.0013 % (slow).
+   * - M3
+     - LVS merges series resistors and compares their length within 1 %, so a divider missing one of its 160 units, or one with its taps in the wrong order, passes it while the trip moves by a step or more.
+     - minor
+     - divider_ratio, the divider's own row, holds every r(code) within 2e-4 of (133 − code)/160 on the extracted string. Every dummy unit has both ends and its body on VSS.
+     - divider_ratio in signoff/divider.toml: the worst error is 6.2e-5 (fast) against 2e-4. The reversed tap tree, planted in the generator, the netlist and the layout alike, passes DRC and LVS and fails divider_ratio.
+   * - M4
+     - Dropping the wire-load estimates of the top level together with those of the drawn blocks would leave DET_OK, VBP, TAP, CMP_OUT, READY, BOD_OK and ARM bare in every row of signoff/birail.toml.
+     - minor
+     - cells/birail.spice carries no capacitors, since LVS compares it with the drawn top level. The estimates live in benches/toplevel.inc, which only signoff/birail.toml switches on, and they are the drawn top level's share of each net in the extraction of the whole macro, less the blocks' own: 6, 8, 6, 8, 8, 2 and 2 fF for DET_OK, VBP, TAP, CMP_OUT, READY, BOD_OK and ARM, against 5 to 10 fF before.
+     - Every row of signoff/birail.toml, and macro_main in signoff/macro.toml on the whole macro extracted: every row met but hysteresis_typical_low_supply_hot (signoff/pending), and macro_main with no failed check at tt, slow and fast.
+

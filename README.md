@@ -17,19 +17,67 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
                                            beta multiplier   (R-C delay)
 ```
 
-doc/datasheet.md describes the macro for a chip designer: ports, operation, the electrical characteristics at every corner, the trip model and the production trim, the noise estimate, the main curves and the two layouts.
+doc/datasheet.md describes the macro for a chip designer: ports, operation, the electrical characteristics at every corner, the trip model and the production trim, the noise estimate, the main curves and the layout.
+
+## Results
+
+Each figure is the worst over the sign-off corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs passives) and fast (ff, 1.32 V, 70 °C, bcs passives), and over every mismatch sample, supply and temperature its row names. "Blocks extracted" is signoff/birail.toml, where every block is simulated from its extracted layout and the top-level wiring from the estimates of benches/toplevel.inc. "Whole macro" is signoff/macro.toml on the flat extraction of the drawn macro, and "block" a block's own configuration. Every figure comes from the clean-clone CI run named under Sign-off.
+
+| row | limit | worst | source |
+|---|---|---|---|
+| main_typical, main_corners: failed checks of the chain bench | 0 | 0 | blocks extracted |
+| macro_main: the same on the whole macro | 0 | 0 | whole macro |
+| reset_held_1ms, RESETN / V1P2 before V0P6, 20 samples | ≤ 0.1 | 6.6e-6 (fast) | blocks extracted |
+| reset_held_100ms | ≤ 0.1 | 5.2e-6 (fast) | blocks extracted |
+| release, V0P6 settled to RESETN high | ≤ 200 µs (stretch 50 µs) | 23.6 µs (slow) | blocks extracted |
+| trip_trimmed, 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 496.8 to 502.8 mV | blocks extracted |
+| trip_untrimmed (stretch) | 475 to 525 mV | 490.8 to 507.2 mV | blocks extracted |
+| hysteresis at V0P6 | 15 to 35 mV | 21.55 to 22.85 mV | blocks extracted |
+| rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9992 (slow) | blocks extracted |
+| rejection_assert | ≤ 30 µs | 19.65 µs (slow) | blocks extracted |
+| quiescent current, tt | ≤ 0.4 µA | 0.170 µA | blocks extracted |
+| model_agreement | ≤ 3 mV | 0.32 mV (slow) | model against blocks extracted |
+| startup, current error after the ramp | ≤ 10 % | 0.00016 % (slow) | blocks extracted |
+| reference_startup | ≤ 10 % | 0.0013 % (slow) | block |
+| detector_held, DET_OK / V1P2 | ≤ 0.1 | 8.7e-6 (fast) | block |
+| comparator_hysteresis | 15 to 35 mV | 22.75 to 24.25 mV | block |
+
+The project's own rows:
+
+| row | limit | worst | source |
+|---|---|---|---|
+| detector_held_1ms, detector_held_100ms | ≤ 0.1 | 1.1e-5, 7.3e-6 (fast) | blocks extracted |
+| reference_running, reference_running_100ms | 12 to 32 nA | 12.6 to 29.8 nA | blocks extracted |
+| release_after_100ms | ≤ 200 µs | 18.7 µs (slow) | blocks extracted |
+| power_up_plain, RESETN / V1P2 | ≥ 0.9 | 1.000 | blocks extracted |
+| hysteresis_slow_hot (ss, 70 °C, 1.08 V) | 15 to 35 mV | 29.85 mV | blocks extracted |
+| hysteresis_typical_low_supply_cold (tt, 0 °C, 1.08 V) | 15 to 35 mV | 20.65 mV | blocks extracted |
+| hysteresis_typical_low_supply_hot (tt, 70 °C, 1.08 V) | 15 to 35 mV | no figure, on signoff/pending | blocks extracted |
+| detector_nx_held, NX while held | ≥ 0.6 V | 0.893 V (slow) | block |
+| divider_ratio, worst r(code) error | ≤ 2e-4 | 6.2e-5 (fast) | block |
+| deglitch_delay | 1 to 25 µs | 6.2 to 14.7 µs | block |
+| output_edges, RESETN 20 to 80 % | ≤ 2.5 ns | 0.75 ns (slow) | block |
+
+## The hard macro
+
+birail ships as a GDS of 145.4 µm by 134.1 µm (0.0195 mm²), a LEF abstract and the extracted netlist of the whole. `make gds` builds the six blocks and the top level into build/gds, and `make lef` writes build/lef/birail.lef with Magic. The macro has nine pins: VSS (the outer Metal1 ring), V1P2 (a Metal2 tab from the inner ring), V0P6, TRIM0 to TRIM3 on the left edge, VREF on the top edge and RESETN on the bottom edge, all on Metal3 but the supplies. signoff/macro.toml checks the LEF against the layout (size, pins on their own nets' metal, all metal under a pin or an obstruction). The datasheet's layout section gives the blocks, their matching and their areas.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. CI (`bash .ci/run`) builds everything from source and runs `signoff run` on each configuration:
 
-| configuration | kind | what it holds | verdict in the CI run |
-|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the whole macro at tt, slow and fast, with the detector and comparator extracted | SIGNOFF PASS, 19 of 19 spec items met |
-| signoff/detector.toml | analog | DRC, LVS and detector_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught |
+| configuration | kind | what it holds | verdict in the CI run | CPU |
+|---|---|---|---|---|
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF OPEN, 20 of 21 spec items met, the 21st on signoff/pending | 7511 s (125.2 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 461 s (7.7 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 524 s (8.7 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 61 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 34 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 44 s |
+| signoff/deglitch.toml | analog | DRC, LVS and deglitch_delay on the extracted deglitch | SIGNOFF PASS | 83 s |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 27 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 896f093, 2026-12-25. It exited 0, with 84 unit tests passed and the latch-up check at 2.6 µm (detector) and 12.5 µm (comparator) against 20 µm. signoff printed two notes on the macro's benches: one held_1ms sample and the rejection bench's DC trip sweep at slow each reached an operating point through ngspice's transient fallback. The figures of every row are in the datasheet's table of electrical characteristics, and every run's full table is written to build/signoff/NAME/spec/table.md.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 603e038, 2026-12-25. It exited 0, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples at slow and a hysteresis run reached an operating point through ngspice's transient fallback. Both benches check their own start (the held benches that the rails and outputs sit where they are defined, the hysteresis sweeps that the output is on its own side where reading starts), and the rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -39,14 +87,13 @@ The planted faults are patches in tests/faults, each applied by signoff to a cop
 | MPG feeding NZ in place of NX | detector schematic and layout | detector_held |
 | the input inverter's well tied to V0P6 | detector layout | lvs |
 | cross-coupled loads as wide as the diode loads (2.5 µm in place of 3.12 µm) | comparator schematic and layout | comparator_hysteresis, 0 mV at every corner |
+| the tap tree wired in reverse order, code k on the tap of code 15 − k | divider generator, netlist and layout | divider_ratio |
 
-The comparator fault collapses the hysteresis, which is a parameter of the trip model (Vh). A swapped transmission gate in the divider is not planted, because no gating row would see it: the model takes r from the divider's own run and follows it, and the trim takes in the shifted input trip (a swap of the top level makes code 8 tap code 0's unit, about 470 mV, and the pick of code 15 then taps code 7's, about 496 mV, by the ratio table).
-
-`signoff run --release` was tried once on each configuration (2026-12-25), in a clean clone of commit 50b8903 after its CI run. The one commit after it that touches code (896f093) makes the model bench's decks share their comparator and TRIM lines and the trim table one row writer, and the CI run named above printed the same value in every row of all three configurations. It ends SIGNOFF PASS on all three, with release true in each report.json and no check left out: signoff/birail.toml with 19 of 19 spec items met (1869 s in its spec check), signoff/detector.toml with DRC, LVS, 3 of 3 spec items and 3 of 3 faults caught, and signoff/comparator.toml with DRC, LVS, 2 of 2 spec items and its fault caught. The two rows left on signoff/pending are the project's own (LU.b and the wide-metal script), which signoff does not judge.
+The comparator fault collapses the hysteresis, which is a parameter of the trip model (Vh). The reversed tap tree passes DRC and LVS, since both views carry the same slip, and every code then reads a ratio at least one step of 1/160 off, which the divider's own row sees. The macro's rows would not: the model takes r from the divider's own run and the trim takes in the shifted input trip.
 
 ## Simulating birail in a chip
 
-The macro needs three transient options beyond the kit's recommended method=gear and reltol=1e-4, and signoff/birail.toml sets all of them in [spice] options for every bench.
+The macro needs three transient options beyond the kit's recommended method=gear and reltol=1e-4, and signoff/birail.toml and signoff/macro.toml set all of them in [spice] options for every bench, with the KLU solver.
 
 Once the detector releases, NX keeps no DC path (MPG is off and the input inverter's well sits on NX), so its voltage is set by fA of leakage. With ngspice's default truncation control the step grows right up to the latch flip, and Newton then starts from a wild iterate. With the kit's options only, the plain power-up of benches/power_up.sp (V1P2 up in 1 ms, V0P6 from 0 to 0.6 V in 100 µs from 1.5 ms) stopped with "Timestep too small" at 1.55 ms at tt and at 1.59 ms at fast, and trtol=1 alone ran it through at all three corners (design note 30). The deglitch Schmitt trigger's flips also need abstol=1e-14, a 10 fA current tolerance, because the brown-out path runs on a few nA at slow. Without it the chain, release, quiescent and hysteresis transients each stopped at that flip at one corner or crossing (design notes 5, 26, 31 and 32). A chip-level run that takes the macro through a release or a brown-out should set all three.
 
@@ -57,6 +104,7 @@ Once the detector releases, NX keeps no DC path (MPG is off and the input invert
 | trtol | 1 | shortens the step ahead of the detector's flip, where NX floats |
 | chgtol | 1e-20 | makes every small capacitor count in the truncation error |
 | abstol | 1e-14 | the nA branches at slow, at the Schmitt trigger's flips |
+| klu | | the extracted macro's matrix, factored up to 15 times faster than with the default solver (design note 41); ngspice has no noise analysis with it |
 
 The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the end of the run, at every corner.
 
@@ -65,10 +113,10 @@ The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file; `birail.spice` is the top level. `birail_divider.spice` is generated by `gen_divider.py`; the others are hand-written |
-| layout/ | the layout scripts of the two drawn blocks, the latch-up check (`latchup.py`) and the PNG script (`plot.py`) |
-| benches/ | ngspice decks, one per bench, `fixture.inc` with the supplies, VREF, TRIM and RESETN load, `healthy.inc` with the initial guesses for DC runs that start with the rails up (design note 13), and `crossings.py`, which runs the crossings |
+| layout/ | one layout script a block and `birail.py` for the top level, the primitives they share (`draw.py`), the LEF script for Magic (`lef.tcl`), the latch-up check (`latchup.py`) and the PNG script (`plot.py`) |
+| benches/ | ngspice decks, one per bench, `fixture.inc` with the supplies, VREF, TRIM and RESETN load, `healthy.inc` with the initial guesses for DC runs that start with the rails up (design note 13), `toplevel.inc` with the top level's wire loads and the two includes that switch them on or off, and `crossings.py`, which runs the crossings |
 | model/ | the trip model (`trip.py`), the block runs that give its parameters (`blocks.py`), the noise estimate (`noise.py`), the model bench (`model_bench.py`), the trim pick and the file of measured trips (`trim.py`), the trim bench (`trim_bench.py`), `make trim` (`make_trim.py`), the divider's ratio table, and the shared ngspice runner and sweep readers (`spice.py`, `measure.py`) |
-| signoff/ | `birail.toml`, `detector.toml` and `comparator.toml`, the locked limits they include, and `pending` |
+| signoff/ | `birail.toml` (every block extracted, top level estimated), `macro.toml` (the whole macro extracted), one configuration a block, the locked limits they include, and `pending` |
 | tests/ | unit tests of the trip model, the trim pick, the noise integration, the sweep readers, the divider generator, the latch-up check and the layout labels; inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet with its plots and their scripts (doc/plots), the design review table, the design notes, the crossing record and the layout pictures |
 
@@ -76,14 +124,15 @@ The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the
 
 | command | what it does |
 |---|---|
-| `make` | compiles the kit's PSP103 and r3_cmc Verilog-A with OpenVAF into build/osdi, builds both GDS files and runs the chain bench at typical |
+| `make` | compiles the kit's PSP103 and r3_cmc Verilog-A with OpenVAF into build/osdi, builds every GDS file and runs the chain bench at typical |
 | `make osdi` | the OpenVAF build, compared byte for byte with the kit's shipped psp103.osdi and r3_cmc.osdi, and failing where they differ |
-| `make gds`, `make png` | the two layouts, and their pictures in doc/ |
-| `make latchup` | layout/latchup.py on both GDS files |
+| `make gds`, `make png` | the six blocks and the top level, and their pictures in doc/ |
+| `make lef` | the macro's LEF abstract, build/lef/birail.lef, by Magic |
+| `make latchup` | layout/latchup.py on every GDS file |
 | `make trim` | the production trim of 40 mismatch dies at each corner, with the table in build/trim/trim.csv and a summary (outside CI, recorded in the datasheet) |
 | `make plots` | the datasheet's plots, each from fresh runs under build/plots (the trim plot reads build/trim/trim.csv) |
 | `make crossings` | each block's shortest bench at the crossings, written to doc/crossings.md (outside CI) |
-| `make check` | what CI runs: the OpenVAF build, both layouts, the unit tests, the latch-up check, the list in signoff/pending and `signoff run` on each configuration |
+| `make check` | what CI runs: the OpenVAF build, the layouts and the LEF, the unit tests, the latch-up check, the list in signoff/pending and `signoff run` on each configuration, each timed |
 
 signoff loads the kit's compiled models before any OSDI file of the project's. The OpenVAF build is byte for byte the kit's copy (the cmp in `make osdi`), so the models simulated are the ones built from source.
 
@@ -93,10 +142,14 @@ Before the corners were closed, each block's shortest bench ran once at the cros
 
 ## What is not met or not built
 
-signoff/pending is the one list, and CI prints it. Every row and part of the specification is built, and every row of signoff/birail.toml is met. Two rows stay on the list. The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
+signoff/pending is the one list, and CI prints it. Every row of the specification is met in every configuration. These stay on the list:
 
-Outside the sign-off corners, a hysteresis run at tt with V1P2 at 1.08 V was voided twice (design note 35), and at slow the rejection bench's DC trip sweep, which starts from `op` without benches/healthy.inc, takes ten of its points from ngspice's transient fallback. The trip it reads equals the hysteresis bench's falling trip at code 8 (500.1 mV).
+- hysteresis_typical_low_supply_hot, the project's own row at tt, 1.08 V and 70 °C. The hysteresis bench cannot read the rising trip at code 8 there, because the DC sweep fails to converge where the comparator flips up, and the run is voided. Its best figure is 26.95 mV. Design note 35 records the three attempts.
+- The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b in every block and the whole macro and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
+- birail33, the 3.3 V variant, is not built yet.
+
+The LEF is checked by signoff's own lef check in signoff/macro.toml, so the project has no unit test of its own for the LEF's size and pins.
 
 ## CI time
 
-The CI run named under Sign-off took 2274 s of wall time on 8 cores for `make check`, against a target of 30 minutes. `signoff run` on signoff/birail.toml took most of it, with 1919 s in its spec check, then about 5 minutes on signoff/detector.toml, most of it the three planted faults' reruns (289 s), and under a minute on signoff/comparator.toml. In the macro's spec check the 480 trim runs took 7121 s of CPU, the three rejection runs 2012 s of ngspice time and the three model bench runs 90 s of CPU, as their logs print. An earlier clean-clone run of 50b8903, whose figures were the same in every row, took 1974 s (1682 s in the macro's spec check, 6608 s of trim CPU), so the wall time varies by some minutes from run to run on this machine. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1964 s of wall time for `make check` on 8 cores (32 minutes 44 s for the whole of `.ci/run`, against an aim of 30 minutes) and 8789 s of CPU, 146.5 core-minutes (user 8652 s and system 137 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the budget, so on 2 cores it would take about 75 minutes. signoff/birail.toml took 1428 s of wall time and 125 core-minutes, over its budget of 75: 3237 s in the 480 trim runs (6.7 s a run, the most 33 s), 2512 s of ngspice time in the three rejection runs, 402 s in chain and 383 s in the 60 held_1ms runs, and under 210 s in every other bench. Design note 43 breaks this down and names what would bring it under budget. The other seven configurations took 20 core-minutes together, most of it the detector's three planted faults and the whole macro's chain. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

@@ -24,7 +24,7 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 | birail_divider | 160 identical rhigh units (about 8 MΩ), tap ratio 133/160 at code 0 to 118/160 at code 15, four-level transmission-gate tree |
 | birail_comparator | PMOS input pair (common-centroid cross-quad), diode and cross-coupled NMOS loads at a width ratio of 1.25, second stage and inverter, CTAP of 0.5 pF at the input |
 | birail_deglitch | rhigh of about 5 MΩ and cap_cmim of 2 pF (τ ≈ 10 µs at tt) into a CMOS Schmitt trigger, emptied while READY is low |
-| birail_output | NAND3 of DET_OK, BOD_OK and ARM, and the RESETN driver |
+| birail_output | NAND3 of DET_OK, BOD_OK and ARM, the RESETN driver, and an 18 fF capacitor from V1P2 to the driver's input |
 
 birail has no logic. The trim bits are pins driven from V1P2-domain storage, and the output gate is part of the analog path, simulated with the rest of the macro in every bench. There is therefore no Icarus bench and no OpenROAD flow.
 
@@ -45,7 +45,7 @@ When V1P2 ramps up with V0P6 at 0, the detector's latch powers up in reset and R
 
 While V0P6 is up, a dip below the falling trip longer than the deglitch delay pulls BOD_OK and RESETN low. The comparator's CTAP and the deglitch filter ride through the short dips of the logic's switching (200 ns each microsecond), and V1P2 ripple at 10 MHz. The latch does not re-arm on a brown-out, so DET_OK stays high.
 
-After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM holds RESETN low, so every restart of V1P2 gives at least one deglitch delay of reset, and reset stays asserted throughout if V0P6 is below the trip.
+After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM holds RESETN low, so every restart of V1P2 gives at least one deglitch delay of reset, and reset stays asserted throughout if V0P6 is below the trip. A dropout of about a microsecond leaves READY and ARM near 0.4 V and every NAND input stale as V1P2 returns. The capacitor from V1P2 to the driver's input then carries the return into that node, so RESETN stays low until the inputs settle (design note 40).
 
 | phase | DET_OK | BOD_OK | RESETN |
 |---|---|---|---|
@@ -62,35 +62,45 @@ The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs
 
 Every figure below is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of its run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs rhigh and cmim) and fast (ff, 1.32 V, 70 °C, bcs passives, V0P6 at 0.66 V). Conditions not named are the benches' own: V1P2 and V0P6 through 10 Ω into 2.3 nF and 2 nF, VREF through 50 kΩ, TRIM tied through 1 kΩ to code 8, and RESETN loaded by 200 fF and one inverter on V0P6.
 
-The source column says what was simulated. "Extracted" is the whole macro with the detector and the comparator extracted from their layouts (capacitance only) and the reference, divider, deglitch and output blocks as schematics with wire-load estimates. signoff's own table labels these rows "on the schematic", while the cells it simulated (cells.spice in each run folder) hold the two extracted blocks. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 896f093, 2026-12-25, which runs `signoff run` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, and make trim is the run recorded under Trip point and trim.
+The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 603e038, 2026-12-25, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
 
 | parameter | conditions | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
-| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.6e-7 | 9.6e-9 | 6.6e-6 | extracted | CI |
-| reset held, RESETN / V1P2 | the same, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.7e-9 | 5.2e-6 | extracted | CI |
-| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.7e-7 | 1.2e-7 | 1.2e-5 | extracted | CI |
-| release delay | V0P6 at 0.594 V to RESETN at V1P2 / 2, V0P6 0 to 0.6 V in 1 µs | ≤ 200 µs (stretch 50 µs) | 15.2 µs | 23.2 µs | 8.0 µs | extracted | CI |
-| release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.3 µs | 18.3 µs | 2.5 µs | extracted | CI |
-| trimmed falling trip | 40 mismatch samples a corner, each trimmed at 1.2 V and 27 °C, then at 1.08 and 1.32 V and 0 and 70 °C | 488 to 512 mV | 497.4 to 502.9 mV | 496.4 to 502.6 mV | 497.6 to 502.6 mV | extracted | CI |
-| trimmed falling trip on the tester | the same dies at 1.2 V and 27 °C | 488 to 512 mV | 498.1 to 501.9 mV | 498.1 to 501.9 mV | 498.1 to 501.9 mV | extracted | make trim |
-| untrimmed falling trip | code 8, as the trimmed trip | 475 to 525 mV (stretch) | 491.4 to 507.1 mV | 489.4 to 506.4 mV | 492.9 to 507.4 mV | extracted | CI |
-| falling trip at codes 0 and 15 | nominal | | 470.1, 530.1 mV | 469.9, 529.9 mV | 470.4, 530.4 mV | extracted | CI (model bench) |
+| power-up, release, brown-out and dropouts | chain bench, failed checks | 0 | 0 | 0 | 0 | blocks extracted | CI |
+| the same on the drawn macro | chain bench, failed checks | 0 | 0 | 0 | 0 | whole macro | CI |
+| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.5e-7 | 9.5e-9 | 6.6e-6 | blocks extracted | CI |
+| reset held, RESETN / V1P2 | the same, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.5e-9 | 5.2e-6 | blocks extracted | CI |
+| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.7e-7 | 1.2e-7 | 1.1e-5 | blocks extracted | CI |
+| detector held, DET_OK / V1P2 | detector alone with its load, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.2e-7 | 1.2e-7 | 8.7e-6 | block | CI |
+| release delay | V0P6 at 0.594 V to RESETN at V1P2 / 2, V0P6 0 to 0.6 V in 1 µs | ≤ 200 µs (stretch 50 µs) | 15.4 µs | 23.6 µs | 8.1 µs | blocks extracted | CI |
+| release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.5 µs | 18.7 µs | 2.7 µs | blocks extracted | CI |
+| trimmed falling trip | 40 mismatch samples a corner, each trimmed at 1.2 V and 27 °C, then at 1.08 and 1.32 V and 0 and 70 °C | 488 to 512 mV | 497.2 to 502.8 mV | 496.8 to 502.8 mV | 497.8 to 502.8 mV | blocks extracted | CI |
+| trimmed falling trip on the tester | the same dies at 1.2 V and 27 °C | 488 to 512 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | blocks extracted | make trim |
+| untrimmed falling trip | code 8, as the trimmed trip | 475 to 525 mV (stretch) | 492.8 to 506.8 mV | 490.8 to 506.2 mV | 494.2 to 507.2 mV | blocks extracted | CI |
+| falling trip at codes 0 and 15 | nominal | | 470.1, 530.1 mV | 469.9, 529.9 mV | 470.4, 530.4 mV | blocks extracted | CI (model bench) |
 | trim step | code 8 to 9 | | 4.03 mV | 4.03 mV | 4.03 mV | model | CI (model bench) |
-| model agreement | model against transistors, worst of codes 0, 8 and 15 | ≤ 3 mV | 0.17 mV | 0.32 mV | 0.14 mV | model, extracted | CI |
+| model agreement | model against transistors, worst of codes 0, 8 and 15 | ≤ 3 mV | 0.17 mV | 0.32 mV | 0.13 mV | model, blocks extracted | CI |
 | trip noise, rms | code 8, 1 Hz to 10 MHz through the deglitch filter | | 0.066 mV | 0.062 mV | 0.074 mV | model (estimate from .noise) | CI (model bench) |
-| hysteresis at V0P6 | codes 0, 8 and 15, the one farthest from 25 mV | 15 to 35 mV | 22.25 mV | 22.75 mV | 21.5 mV | extracted | CI |
-| hysteresis at V0P6 | ss, wcs passives, 1.08 V, 70 °C | 15 to 35 mV | | 29.75 mV | | extracted | CI |
-| comparator hysteresis at V0P6 | comparator alone, extracted, fed from the divider at code 8 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV | extracted | CI (signoff/comparator.toml) |
+| hysteresis at V0P6 | codes 0, 8 and 15, the one farthest from 25 mV | 15 to 35 mV | 22.25 mV | 22.85 mV | 21.55 mV | blocks extracted | CI |
+| hysteresis at V0P6 | ss, wcs passives, 1.08 V, 70 °C | 15 to 35 mV | | 29.85 mV | | blocks extracted | CI |
+| hysteresis at V0P6 | tt, 1.08 V, 0 °C | 15 to 35 mV | 20.65 mV | | | blocks extracted | CI |
+| hysteresis at V0P6 | tt, 1.08 V, 70 °C | 15 to 35 mV | no figure (signoff/pending) | | | blocks extracted | CI |
+| comparator hysteresis at V0P6 | comparator alone, fed from the divider at code 8 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV | block | CI |
 | comparator input hysteresis | comparator alone at INP, at the corner's temperature | | 18.3 mV | 18.9 mV | 17.7 mV | model (block runs) | CI (model bench) |
-| rejection, least RESETN / V1P2 | 50 µs of 1 MHz dips to 10 mV below the trip from 60 mV above, 1 ns edges, 200 ns wide, and 50 mV at 10 MHz on V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 | extracted | CI |
-| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.6 µs | 19.4 µs | 8.6 µs | extracted | CI |
-| quiescent current | both rails, reset released | ≤ 0.4 µA | 0.170 µA | | | extracted | CI |
-| reference current, settled | after 1 µs and 100 ms V1P2 ramps | 12 to 32 nA | 18.7 nA | 12.7 nA | 30.0 nA | schematic, with the extracted comparator as its load | CI |
-| reference start-up | current 100 µs after each ramp against settled | ≤ 10 % | 0.00016 % | 0.00008 % | 0.00010 % | schematic, with the extracted comparator as its load | CI |
-| plain power-up, RESETN / V1P2 | V1P2 up in 1 ms, V0P6 0 to 0.6 V in 100 µs, 0.4 ms after V0P6 arrives | ≥ 0.9 | 1.000 | 1.000 | 1.000 | extracted | CI |
-| DET_OK release level | V0P6 rising at 1 mV/µs | | 0.300 V | 0.359 V | 0.227 V | extracted | CI (chain) |
+| divider ratio error | worst \|r(code) − (133 − code)/160\| over the 16 codes | ≤ 2e-4 | 6.2e-6 | 1.8e-7 | 6.2e-5 | block | CI |
+| rejection, least RESETN / V1P2 | 50 µs of 1 MHz dips to 10 mV below the trip from 60 mV above, 1 ns edges, 200 ns wide, and 50 mV at 10 MHz on V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 | blocks extracted | CI |
+| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.8 µs | 19.65 µs | 8.8 µs | blocks extracted | CI |
+| deglitch delay | deglitch alone, IN falling to BOD_OK falling, both at V1P2 / 2 | 1 to 25 µs | 9.9 µs | 14.7 µs | 6.2 µs | block | CI |
+| RESETN edges | 20 to 80 %, 200 fF and one inverter on V0P6 | ≤ 2.5 ns | 0.50 ns | 0.75 ns | 0.36 ns | block | CI |
+| quiescent current | both rails, reset released | ≤ 0.4 µA | 0.170 µA | | | blocks extracted | CI |
+| reference current, settled | after 1 µs and 100 ms V1P2 ramps | 12 to 32 nA | 18.6 nA | 12.6 nA | 29.8 nA | blocks extracted | CI |
+| reference start-up | current 100 µs after each ramp against settled | ≤ 10 % | 0.00011 % | 0.00016 % | 0.00007 % | blocks extracted | CI |
+| reference start-up, alone | the same, reference extracted with its comparator load | ≤ 10 % | 0.00016 % | 0.0013 % | 0.00003 % | block | CI |
+| reference supply current | the reference's own supply once running | | 37.7 nA | 25.4 nA | 63.9 nA | blocks extracted | CI (startup) |
+| plain power-up, RESETN / V1P2 | V1P2 up in 1 ms, V0P6 0 to 0.6 V in 100 µs, 0.4 ms after V0P6 arrives | ≥ 0.9 | 1.000 | 1.000 | 1.000 | blocks extracted | CI |
+| DET_OK release level | V0P6 rising at 1 mV/µs | | 0.300 V | 0.359 V | 0.227 V | blocks extracted | CI (chain) |
 
-The drawn blocks pass DRC with no violation and match LVS (detector 14 devices and 4 ports, comparator 85 devices and 6 ports) in the same CI run.
+Every block and the macro pass DRC with no violation and match LVS in the same CI run (after merging, detector 18 devices, reference 23, divider 93, comparator 88, deglitch 23, output 15 and the macro 235).
 
 ## Trip point and trim
 
@@ -98,7 +108,7 @@ The falling trip at V0P6 is
 
     trip(code) = (VREF + Vos − Vh / 2) / r(code)
 
-where r(code) = (133 − code) / 160 is the divider's tap ratio, Vos the comparator's input offset and Vh its input hysteresis. One code moves the trip by about 4 mV (0.8 % of the trip), from about 470 mV at code 0 to 530 mV at code 15. The divider is built from identical units, so its ratio does not depend on sheet resistance, width bias or temperature coefficient. The offset of the nominal comparator is zero by symmetry, and mismatch gives the untrimmed spread (3.1 to 3.4 mV rms at V0P6 over the corners, in the make trim run below).
+where r(code) = (133 − code) / 160 is the divider's tap ratio, Vos the comparator's input offset and Vh its input hysteresis. One code moves the trip by about 4 mV (0.8 % of the trip), from about 470 mV at code 0 to 530 mV at code 15. The divider is built from identical units, so its ratio does not depend on sheet resistance, width bias or temperature coefficient. The offset of the nominal comparator is zero by symmetry, and mismatch gives the untrimmed spread (2.6 to 2.9 mV rms at V0P6 over the corners, in the make trim run below).
 
 The trip model in model/trip.py takes r at every code from the divider simulated alone, and the comparator's two thresholds at 0 and 70 °C from the comparator simulated alone, fed through the divider's source resistance, biased by the reference and loaded by the deglitch input. Offset and hysteresis are interpolated linearly in temperature. The model bench compares the model with the whole macro's trips on transistors at codes 0, 8 and 15, each read where the comparator output crosses V1P2 / 2 in a DC sweep of V0P6 from the healthy side.
 
@@ -106,15 +116,15 @@ The trip model in model/trip.py takes r at every code from the divider simulated
 
 Production trim measures each die's falling trip at code 8, 1.2 V and 27 °C, writes it to a file of measured trips, and picks the code whose predicted trip lies nearest 500 mV. For a die the model is its measured threshold (the trip times r(8)) over r(code). The pick then leaves a quantisation error of at most half a step (about ±2 mV), and the remaining spread across supply and temperature comes from the drift of the comparator's hysteresis, described below the table.
 
-One run of it, `make trim` on 2026-12-25 at commit 50b8903, took 2 minutes of wall time (15.4 minutes of CPU) on 8 cores. At 896f093, where the table's rows are written by one function, tabulating the same runs again (`python3 model/make_trim.py --reuse`) gave the same file byte for byte. It measured and trimmed 40 mismatch samples at each process corner (tt, slow and fast MOS with their passives, each at 1.2 V and 27 °C) with the detector and comparator extracted, and wrote build/trim/trim.csv:
+One run of it, `make trim` on 2026-12-25 at commit da4e65b, took 99 s of wall time (12.2 minutes of CPU) on 8 cores. It measured and trimmed 40 mismatch samples at each process corner (tt, slow and fast MOS with their passives, each at 1.2 V and 27 °C) with every block extracted and the top level estimated, and wrote build/trim/trim.csv:
 
 | corner | untrimmed at code 8 | codes picked | trimmed | model against verified trip |
 |---|---|---|---|---|
-| tt | 492.4 to 506.4 mV (3.2 mV rms) | 6 to 10 | 498.1 to 501.9 mV (1.1 mV rms) | within 0.25 mV |
-| slow | 490.9 to 505.6 mV (3.4 mV rms) | 7 to 10 | 498.1 to 501.9 mV (1.1 mV rms) | within 0.51 mV |
-| fast | 493.4 to 506.9 mV (3.1 mV rms) | 6 to 10 | 498.1 to 501.9 mV (1.2 mV rms) | within 0.26 mV |
+| tt | 493.75 to 506.25 mV (2.7 mV rms) | 6 to 10 | 498.25 to 501.75 mV (1.1 mV rms) | within 0.03 mV |
+| slow | 492.25 to 505.75 mV (2.9 mV rms) | 7 to 10 | 498.25 to 501.75 mV (1.2 mV rms) | within 0.49 mV |
+| fast | 494.75 to 506.75 mV (2.6 mV rms) | 6 to 9 | 498.25 to 501.75 mV (1.1 mV rms) | within 0.51 mV |
 
-Every one of the 120 runs gave a result, and no die lies outside 500 ± 12 mV. The same pick runs in the trim bench of the sign-off, where each trimmed die is then simulated at 1.08 and 1.32 V and 0 and 70 °C (the trimmed trip row above). Across those conditions the trimmed trip sits 1.0 to 2.2 mV lower at 70 °C than at 0 °C on average over the 40 dies of each corner, because the comparator's input hysteresis grows with temperature (from 17.3 mV at 0 °C to 19.9 mV at 70 °C at tt, in the model bench of the CI run). The falling threshold at INP drops by half of that, 1.3 mV, which is 1.7 mV at V0P6.
+Every one of the 120 runs gave a result, and no die lies outside 500 ± 12 mV. The same pick runs in the trim bench of the sign-off, where each trimmed die is then simulated at 1.08 and 1.32 V and 0 and 70 °C (the trimmed trip row above). Across those conditions the trimmed trip sits 0.9 to 2.1 mV lower at 70 °C than at 0 °C on average over the 40 dies of each corner, because the comparator's input hysteresis grows with temperature (from 17.3 mV at 0 °C to 19.9 mV at 70 °C at tt, read from the model bench's comparator sweeps in the CI run). The falling threshold at INP drops by half of that, 1.3 mV, which is 1.7 mV at V0P6.
 
 ![trimmed and untrimmed trips](plot-trim.png)
 
@@ -136,23 +146,43 @@ These figures come from the model bench of the CI run, nominal devices, and are 
 
 ![quiescent current against temperature](plot-quiescent.png)
 
-The hysteresis runs use each corner's own supply, and the quiescent runs are at each corner's process and supply, both with the detector and comparator extracted (`make plots`, 2026-12-25). Hysteresis at V0P6 grows with temperature, from 20.5 to 26.75 mV at tt over codes 0 to 15 and 0 to 70 °C, 22.75 to 29.75 mV at slow and 19.75 to 24.0 mV at fast. The quiescent current at tt is 0.152, 0.170 and 0.200 µA at 0, 27 and 70 °C, and the highest is 0.300 µA at fast and 70 °C, where V0P6 sits at 0.66 V. The specification holds quiescent current at tt only.
+The hysteresis runs use each corner's own supply, and the quiescent runs are at each corner's process and supply, both with every block extracted and the top level estimated (`make plots`, 2026-12-25, commit da4e65b). Hysteresis at V0P6 grows with temperature, from 20.65 to 26.85 mV at tt over codes 0 to 15 and 0 to 70 °C, 22.85 to 29.85 mV at slow and 19.65 to 24.05 mV at fast. The quiescent current at tt is 0.152, 0.170 and 0.200 µA at 0, 27 and 70 °C, and the highest is 0.300 µA at fast and 70 °C, where V0P6 sits at 0.66 V. The specification holds quiescent current at tt only.
 
 ## Layout
 
-The detector and the comparator are drawn from the kit's PCells by one KLayout script each, and are signed off in their own configurations with zero DRC errors, an LVS match, and their rows simulated on the extracted netlist (capacitance only). The reference, divider, deglitch and output blocks are schematics with wire-load estimates.
+birail is a hard macro of 145.4 µm by 134.1 µm (0.0195 mm²), drawn from the kit's PCells by one KLayout script a block and one for the top level (layout/birail.py), with no router. Every block is a whole subcircuit ringed by substrate ties, and LVS compares every device of it. The top level places the six block cells inside a VSS ring on Metal1 and a V1P2 ring on Metal2, and draws each wire between them by hand on Metal3 and Metal4, entering each block from above through a via stack at its port. V0P6 reaches only the divider and the detector from the left edge. TAP and CMP_OUT run down the gap between the two columns of blocks and VBP along the top, away from V0P6 and RESETN.
 
-| block | area | notes |
+| block | area | matching and notes |
 |---|---|---|
 | detector | 1328 µm² | one row of devices under a two-layer channel. The input inverter's PMOS sits alone in an n-well tied to NX, and CCOUPLE has its bottom plate on V1P2 |
+| reference | 1723 µm² | MN1 and the four MN2 copies as B B A B B with a dummy at each end, the PMOS mirror between dummies and well ties, R1 and R2 as twelve straight rhigh segments each (317 µm apiece), CBP over the resistors |
+| divider | 3204 µm² | the 160 units as straight rhigh segments of one length in two rows, a dummy at each row end with both ends and its body on VSS, every tap taken on metal from its junction, the transmission-gate tree and its inverters in one strip above |
 | comparator | 1876 µm² | the input pair as a cross-quad (ABBA over BAAB) with shorted dummies, the load stacks in the order diodea, crossb, crossa, diodeb so that both sides see the same neighbours, CTAP inside the cell |
+| deglitch | 3397 µm² | the filter and READY-delay resistors as 45 straight segments under CF and CDLY, which share one Metal5 plate on VSS, and the Schmitt trigger and gate in one row |
+| output | 175 µm² | NAND3 and driver in one row, the 18 fF kick capacitor beside it |
+| birail | 19502 µm² | the six blocks, the two rings and the wiring |
 
-Both blocks are ringed by a substrate tie. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted tie, 2.6 µm in the detector and 12.5 µm in the comparator against 20 µm (CI run), because the kit's LU.b passes an area that only touches the 20 µm zone. Every port and every inner net that a bench probes is labelled on metal in the top cell under its schematic name.
+Block areas are signoff's figures for each drawn cell. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted substrate tie, because the kit's LU.b passes an area that only touches the 20 µm zone. In the CI run it found 2.6 µm in the detector, 11.2 µm in the reference, 11.6 µm in the divider, 12.5 µm in the comparator, 2.6 µm in the deglitch and the output, and 12.5 µm in the whole macro, against 20 µm. Every port and every net that a bench probes is labelled on metal in the top cell of its block, and the top level labels DET_OK, BOD_OK, ARM, READY, CMP_OUT, VBP and TAP.
 
-![detector layout](layout-detector.png)
+| pin | layer | edge |
+|---|---|---|
+| VSS | Metal1, the outer ring | bottom, and the whole ring |
+| V1P2 | Metal2, a tab from the inner ring | bottom |
+| V0P6 | Metal3 | left |
+| TRIM0 to TRIM3 | Metal3 | left |
+| VREF | Metal3 | top |
+| RESETN | Metal3 | bottom |
 
-![comparator layout](layout-comparator.png)
+`make lef` writes the LEF abstract build/lef/birail.lef with Magic (class BLOCK, V1P2 as a power pin and VSS as a ground pin, every other layer an obstruction), and signoff/macro.toml checks it against the layout.
+
+![birail layout](layout-birail.png)
+
+| | |
+|---|---|
+| ![detector layout](layout-detector.png) | ![reference layout](layout-reference.png) |
+| ![divider layout](layout-divider.png) | ![comparator layout](layout-comparator.png) |
+| ![deglitch layout](layout-deglitch.png) | ![output layout](layout-output.png) |
 
 ## Simulating birail in a chip
 
-A transient that takes the macro through a release or a brown-out needs method=gear, reltol=1e-4, trtol=1, chgtol=1e-20 and abstol=1e-14. Once the detector releases, NX keeps no DC path and floats on fA of leakage, and the brown-out path runs on a few nA at slow. The README gives the reasons for each option and the runs that showed them.
+A transient that takes the macro through a release or a brown-out needs method=gear, reltol=1e-4, trtol=1, chgtol=1e-20 and abstol=1e-14, and with the macro's extracted netlist the KLU solver (`klu`) ran the benches up to 15 times faster (design note 41). Once the detector releases, NX keeps no DC path and floats on fA of leakage, and the brown-out path runs on a few nA at slow. The README gives the reasons for each option and the runs that showed them.
