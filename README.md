@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | signoff/deglitch.toml | analog | DRC, LVS and deglitch_delay on the extracted deglitch | SIGNOFF PASS | 83 s |
 | signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 27 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 603e038, 2026-12-25. It exited 0, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples at slow and a hysteresis run reached an operating point through ngspice's transient fallback. Both benches check their own start (the held benches that the rails and outputs sit where they are defined, the hysteresis sweeps that the output is on its own side where reading starts), and the rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 603e038, 2026-12-25. It exited 0, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples at slow and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
