@@ -6,19 +6,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Block  # noqa: E402
 
 block = Block("birail_comparator")
-box, hwire, vwire, label = block.box, block.hwire, block.vwire, block.label
+box, hwire, vwire, label, poly_contact = block.box, block.hwire, block.vwire, block.label, block.poly_contact
 M1_WIRE = 0.26
 
 
 def via(x, y, low, high):
     # 0.38 um square pads keep every enclosure and the Metal2 to 5 minimum area
     block.via_stack(x, y, low, high, pad=0.19)
-
-
-def poly_contact(x, y):
-    box("poly", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
 
 def device(kind, w, l, x, y):

@@ -9,6 +9,7 @@ from model.divider import CODES, TOP_TAP, UNITS  # noqa: E402
 
 block = Block("birail_divider")
 box, hwire, vwire, via_stack, label = block.box, block.hwire, block.vwire, block.via_stack, block.label
+poly_contact = block.poly_contact
 
 UNIT = ("rhigh", {"w": "0.5u", "l": "15.2u"})
 NMOS = ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"})
@@ -24,12 +25,6 @@ WIDTH = 59.2
 HEIGHT = 54.0
 WIRE = 0.2
 PAD = 0.19
-
-
-def poly_contact(x, y):
-    box("poly", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
 
 def column_x(column):

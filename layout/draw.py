@@ -71,6 +71,12 @@ class Block:
         self.top.insert(pya.CellInstArray(cell.cell_index(), transform))
         return cell
 
+    def poly_contact(self, x, y):
+        """A contact from poly to a Metal1 pad."""
+        self.box("poly", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+        self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
     def top_via(self, x, y):
         """TopVia1 from a Metal5 pad up to TopMetal1, where a MIM's top plate comes down."""
         self.box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)

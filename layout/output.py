@@ -27,12 +27,6 @@ COLUMNS = [
 ]
 
 
-def poly_contact(x, y):
-    block.box("poly", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    block.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    block.box("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
 def stripe(x, y0, y1):
     block.box("metal1", x - M1 / 2, min(y0, y1), x + M1 / 2, max(y0, y1))
 
@@ -52,7 +46,7 @@ for k, (gate, wn, nets_n, wp, nets_p) in enumerate(COLUMNS):
     else:
         contact = (x + 0.95, Y_INPUT)
         block.box("poly", x + GATE, Y_INPUT - 0.16, contact[0] + 0.15, Y_INPUT + 0.16)
-    poly_contact(*contact)
+    block.poly_contact(*contact)
     pins[gate] = contact
 
 # NMOS jumpers below the row, PMOS sources up to the rail

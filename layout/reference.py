@@ -14,21 +14,9 @@ FIRST_TRACK = 1.2
 GAP = 0.6
 
 
-def poly_contact(x, y):
-    block.box("poly", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    block.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    block.box("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
 def via12(x, y):
     block.box("metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     block.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via23(x, y):
-    block.box("metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-    block.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    block.box("metal3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
 class Row:
@@ -60,7 +48,7 @@ class Row:
             gate_x = right_x + 0.5
             block.box("poly", gate_left, pad_y - 0.16, gate_x + 0.15, pad_y + 0.16)
             end = gate_x + 0.3
-        poly_contact(gate_x, pad_y)
+        block.poly_contact(gate_x, pad_y)
 
         self.terminals += [(left_x, bottom, left), (gate_x, pad_y, gate), (right_x, bottom, right)]
         if kind == "pmos":
@@ -202,7 +190,7 @@ for (name, net), y in track_y.items():
     if net in trunk_x:
         track_points[(name, net)].append(trunk_x[net])
         trunk_points[net].append(y)
-        via23(trunk_x[net], y)
+        block.via_stack(trunk_x[net], y, 2, 3, 0.19)
 
 # VSS of row D leaves on the right into the ring
 vss_y = track_y[("D", "VSS")]
