@@ -68,16 +68,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF OPEN, 20 of 21 spec items met, the 21st on signoff/pending | 7511 s (125.2 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 461 s (7.7 min) |
-| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 524 s (8.7 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 61 s |
-| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 34 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 44 s |
-| signoff/deglitch.toml | analog | DRC, LVS and deglitch_delay on the extracted deglitch | SIGNOFF PASS | 83 s |
-| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 27 s |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF OPEN, 20 of 21 spec items met, the 21st on signoff/pending | 6911 s (115.2 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 391 s (6.5 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 439 s (7.3 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 50 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 28 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 41 s |
+| signoff/deglitch.toml | analog | DRC, LVS and deglitch_delay on the extracted deglitch | SIGNOFF PASS | 82 s |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 24 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 603e038, 2026-12-25. It exited 0, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples at slow and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit bd5a1fd, 2026-12-25. It exited 0, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples at slow and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -152,4 +152,4 @@ The LEF is checked by signoff's own lef check in signoff/macro.toml, so the proj
 
 ## CI time
 
-The CI run named under Sign-off took 1964 s of wall time for `make check` on 8 cores (32 minutes 44 s for the whole of `.ci/run`, against an aim of 30 minutes) and 8789 s of CPU, 146.5 core-minutes (user 8652 s and system 137 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the budget, so on 2 cores it would take about 75 minutes. signoff/birail.toml took 1428 s of wall time and 125 core-minutes, over its budget of 75: 3237 s in the 480 trim runs (6.7 s a run, the most 33 s), 2512 s of ngspice time in the three rejection runs, 402 s in chain and 383 s in the 60 held_1ms runs, and under 210 s in every other bench. Design note 43 breaks this down and names what would bring it under budget. The other seven configurations took 20 core-minutes together, most of it the detector's three planted faults and the whole macro's chain. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1735 s of wall time for `make check` on 8 cores (28 minutes 55 s for the whole of `.ci/run`, against an aim of 30 minutes) and 8019 s of CPU, 133.7 core-minutes (user 7888 s and system 131 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the budget, so on 2 cores it would take about 70 minutes. signoff/birail.toml took 1261 s of wall time and 115 core-minutes, over its budget of 75: 3128 s in the 480 trim runs (6.5 s a run, the most 32 s), 2060 s of ngspice time in the three rejection runs, 412 s in chain and 414 s in the 60 held_1ms runs, and under 190 s in every other bench. Design note 43 breaks down the same configuration in the run of 603e038 and names what would bring it under budget. The other seven configurations took 18 core-minutes together, most of it the detector's three planted faults and the whole macro's chain. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI. The run before it, of 603e038, differed only in the layout scripts' shared primitives (the same GDS layer by layer) and printed the same figure in every row.
