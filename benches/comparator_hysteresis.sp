@@ -34,10 +34,10 @@ xref v1p2 0 vbp ready birail_reference
 xdiv v1p2 v0p6 0 trim0 trim1 trim2 trim3 tap birail_divider
 xcmp v1p2 0 tap vref vbp cmp_out birail_comparator
 * deglitch input as the load, READY tied high
-xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch
+xdgl v1p2 0 cmp_out v1p2 bod_ok arm v0p6 vbp birail_deglitch
 
 * wire loads between the blocks, those of benches/toplevel.inc
-cwire_vbp vbp 0 8f
+cwire_vbp vbp 0 18f
 cwire_tap tap 0 6f
 cwire_cmp_out cmp_out 0 8f
 
@@ -57,6 +57,7 @@ vhalf half 0 {vdd/2}
 .nodeset v(cmp_out)={vdd} v(bod_ok)={vdd} v(arm)={vdd}
 .nodeset v(xdgl.r1)={vdd} v(xdgl.r2)={vdd} v(xdgl.r3)={vdd} v(xdgl.cf)={vdd}
 .nodeset v(xdgl.sb)=0 v(xdgl.sn)=0 v(xdgl.sp)=0.146 v(xdgl.gp)={vdd} v(xdgl.readyb)=0
+.nodeset v(xdgl.lostb)=0 v(xdgl.lostm)={vdd} v(xdgl.lost)=0
 
 .control
 set num_threads=1

@@ -16,31 +16,38 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIG = "signoff/birail.toml"
-LIMITS = "signoff/birail.limits.toml"
 OUT = pathlib.Path("build/crossings")
-PASSIVES_CONFIG = OUT / "passives.toml"
+# configuration, its limits and the scratch configuration of the passive crossings
+SOURCES = {
+    "birail": ("signoff/birail.toml", "signoff/birail.limits.toml", OUT / "passives.toml"),
+    "deglitch": ("signoff/deglitch.toml", "signoff/deglitch.limits.toml", OUT / "passives-deglitch.toml"),
+}
 DOC = pathlib.Path("doc/crossings.md")
 JOBS = 3
 
 BEGIN = "<!-- crossings results begin -->"
 END = "<!-- crossings results end -->"
 
-# bench, blocks it stands for, figures for the table
+# bench, blocks it stands for, figures for the table, configuration
 BENCHES = [
     ("chain", "deglitch and output (whole sequence)",
-     ["errors", "det_release_v", "bod_assert_us"]),
+     ["errors", "det_release_v", "bod_assert_us"], "birail"),
     ("hysteresis", "divider and comparator",
-     ["hyst0_mv", "hyst8_mv", "hyst15_mv", "fall_mv", "rise_mv", "sweep_error_mv", "hyst_mv"]),
+     ["hyst0_mv", "hyst8_mv", "hyst15_mv", "fall_mv", "rise_mv", "sweep_error_mv", "hyst_mv"], "birail"),
     ("startup", "reference",
-     ["iref_na", "iref_slow_na", "settle_1us_pct", "settle_100ms_pct", "supply_na", "overhead_na", "settle_error_pct"]),
-    ("release", "detector",
-     ["det_early_ratio", "det_delay_us", "delay_us"]),
+     ["iref_na", "iref_slow_na", "settle_1us_pct", "settle_100ms_pct", "supply_na", "overhead_na", "settle_error_pct"],
+     "birail"),
+    ("release", "detector, and the deglitch's presence clamp on V0P6 collapses",
+     ["det_early_ratio", "det_delay_us", "delay_us", "collapse_assert_100ns_us", "collapse_assert_1us_us",
+      "collapse_assert_4us_us", "collapse_hold_us"], "birail"),
     ("held_1ms", "detector (two mismatch samples)",
-     ["resetn_max_ratio", "det_max_ratio", "nx_min_v", "v0p6_hold_na"]),
+     ["resetn_max_ratio", "det_max_ratio", "nx_min_v", "v0p6_hold_na"], "birail"),
     ("rejection", "deglitch filter and comparator pre-filter against V0P6 ripple",
-     ["trip_mv", "ripple_mv", "dip_mv", "width_ns", "resetn_min_ratio", "assert_us"]),
+     ["trip_mv", "ripple_mv", "dip_mv", "width_ns", "resetn_min_ratio", "assert_us"], "birail"),
+    ("presence", "deglitch presence clamp (20 mismatch samples), reference as a schematic",
+     ["presence_v"], "deglitch"),
 ]
+SOURCE = {bench: source for bench, _, _, source in BENCHES}
 
 # name, configuration, corner, vdd, temp, v0p6, MOS, passives
 CASES = [
@@ -104,20 +111,25 @@ def scratch_rows(config, limits):
     return [{key: value for key, value in row.items() if key not in UNPINNED} for row in all_rows(config, limits)]
 
 
-def write_passives_config(config, limits):
+def write_passives_config(source, config, limits):
+    path, limits_path, passives = SOURCES[source]
     parts = [f"kind = {toml_value(limits['kind'])}\nkit = {toml_value(limits['kit'])}\n"]
     if "models" in limits:
         parts.append(toml_table("[models]", limits["models"]))
-    parts += [toml_table("[[corner]]", corner) for corner in PASSIVE_CORNERS]
+    corners = list(PASSIVE_CORNERS)
+    # a configuration of kind analog must name a typical corner too; no case runs it
+    if limits["kind"] == "analog":
+        corners += [corner for corner in limits["corner"] if corner["process"] == "tt"]
+    parts += [toml_table("[[corner]]", corner) for corner in corners]
     parts.append(toml_table("[library]", config["library"]))
     parts.append(toml_table("[spice]", config["spice"]))
     parts += [toml_table("[[bench]]", bench) for bench in config["bench"]]
     parts += [toml_table("[[spec]]", row) for row in scratch_rows(config, limits)]
-    PASSIVES_CONFIG.write_text("# MOS corners against the opposite passives, with the benches and rows of "
-                               + CONFIG + " and " + LIMITS + "\n\n" + "\n".join(parts))
-    check = subprocess.run(["signoff", "validate", str(PASSIVES_CONFIG)], capture_output=True, text=True)
+    passives.write_text("# MOS corners against the opposite passives, with the benches and rows of "
+                        + path + " and " + limits_path + "\n\n" + "\n".join(parts))
+    check = subprocess.run(["signoff", "validate", str(passives)], capture_output=True, text=True)
     if check.returncode != 0:
-        sys.exit(f"{PASSIVES_CONFIG} is not valid:\n{check.stdout}{check.stderr}")
+        sys.exit(f"{passives} is not valid:\n{check.stdout}{check.stderr}")
     return check.stdout.strip()
 
 
@@ -169,7 +181,8 @@ def limit_text(row):
 
 def command_for(case, bench):
     name, config, corner, vdd, temp = case[:5]
-    path = CONFIG if config == "birail" else str(PASSIVES_CONFIG)
+    path, _, passives = SOURCES[SOURCE[bench]]
+    path = path if config == "birail" else str(passives)
     command = ["signoff", "sim", path, bench, "--corner", corner, "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
                "--schematic", "-j", "1", "--out", str(OUT / name / bench)]
     # two mismatch samples, the fewest that signoff takes: with --samples 0 it judges no sampled row
@@ -282,7 +295,7 @@ def case_label(case):
     return f"{mos} MOS, {passives} passives, {temp:g} °C, {vdd:g} V"
 
 
-def results_block(started, finished, results, config, limits, state_before, state_after, again=False):
+def results_block(started, finished, results, sources, state_before, state_after, again=False):
     lines = [BEGIN, "", "## Run", ""]
     lines.append(f"The run started {started} and ended {finished} (UTC), with `make crossings` "
                  f"(`python3 benches/crossings.py`). Each case below is one `signoff sim` call for one bench, "
@@ -310,20 +323,23 @@ def results_block(started, finished, results, config, limits, state_before, stat
         lines.append("")
         lines.append("The tables were written again from the run's logs with `python3 benches/crossings.py --report`, "
                      "so the verdicts are the lines signoff printed in that run.")
-    lines += ["", "| case | corner | V1P2 | temperature | V0P6 | MOS | res, cap | configuration |",
+    lines += ["", "The presence bench runs on " + SOURCES["deglitch"][0] + " at the four crossings on a sign-off corner, "
+              "and on " + str(SOURCES["deglitch"][2]) + ", written the same way, at the four passive crossings.",
+              "", "| case | corner | V1P2 | temperature | V0P6 | MOS | res, cap | configuration |",
               "|---|---|---|---|---|---|---|---|"]
     for case in CASES:
         name, configuration, corner, vdd, temp, v0p6, mos, passives = case
-        path = CONFIG if configuration == "birail" else str(PASSIVES_CONFIG)
+        path = SOURCES["birail"][0] if configuration == "birail" else str(SOURCES["birail"][2])
         lines.append(f"| {name} | {corner} | {vdd:.2f} V | {temp:g} °C | {v0p6:.2f} V | {mos} | {passives} | {path} |")
-    lines += ["", "The commands of the first case on each configuration, and of held_1ms:", "", "```"]
-    for key in [(CASES[0][0], "chain"), (CASES[4][0], "chain"), (CASES[0][0], "held_1ms")]:
+    lines += ["", "The commands of the first case on each configuration, of held_1ms, and of presence at the first passive crossing:", "", "```"]
+    for key in [(CASES[0][0], "chain"), (CASES[4][0], "chain"), (CASES[0][0], "held_1ms"), (CASES[4][0], "presence")]:
         lines.append(results[key]["command"])
     lines += ["```", ""]
 
     silent = []
-    by_name = {row["name"]: row for row in all_rows(config, limits)}
-    for bench, blocks, columns in BENCHES:
+    for bench, blocks, columns, source in BENCHES:
+        config, limits = sources[source]
+        by_name = {row["name"]: row for row in all_rows(config, limits)}
         names = bench_rows(bench, config, limits)
         lines += [f"## {bench}", "", f"Stands for: {blocks}.", ""]
         header = ["case"] + columns + [f"{name} ({limit_text(by_name[name])})" for name in names] + ["ngspice s"]
@@ -347,7 +363,7 @@ def results_block(started, finished, results, config, limits, state_before, stat
     lines += ["## Misses and failed runs", "",
               "Each line below is quoted from what `signoff sim` printed for the case.", ""]
     troubled = 0
-    for bench, _, _ in BENCHES:
+    for bench, _, _, _ in BENCHES:
         for case in CASES:
             result = results[(case[0], bench)]
             said = [line for line in result["signoff_rows"] if signoff_verdict(line) != "met"]
@@ -369,6 +385,7 @@ def results_block(started, finished, results, config, limits, state_before, stat
         lines += ["## Rows with no verdict", "",
                   "Signoff printed no line for these rows at these cases, so their figures stand here unjudged.", ""]
         for case, bench, name, reason, result in silent:
+            by_name = {row["name"]: row for row in all_rows(*sources[SOURCE[bench]])}
             figure = by_name[name]["figure"].split(".", 1)[1]
             value = shown(result, figure) if figure in result["figures"] else "not printed"
             lines.append(f"- {case[0]}, {name}: {figure} = {value}, no verdict from signoff ({reason}).")
@@ -376,7 +393,7 @@ def results_block(started, finished, results, config, limits, state_before, stat
 
     lines += ["## Every printed value", "",
               "Each run's measures as ngspice printed them (crossing times in seconds), beside the figures above.", ""]
-    for bench, blocks, columns in BENCHES:
+    for bench, blocks, columns, _ in BENCHES:
         lines += [f"{bench}:", ""]
         for case in CASES:
             result = results[(case[0], bench)]
@@ -406,8 +423,8 @@ def main():
 
     os.chdir(ROOT)
     OUT.mkdir(parents=True, exist_ok=True)
-    config = tomllib.loads(pathlib.Path(CONFIG).read_text())
-    limits = tomllib.loads(pathlib.Path(LIMITS).read_text())
+    sources = {key: (tomllib.loads(pathlib.Path(path).read_text()), tomllib.loads(pathlib.Path(limits).read_text()))
+               for key, (path, limits, _) in SOURCES.items()}
 
     if arguments.report:
         record = json.loads((OUT / "results.json").read_text())
@@ -419,11 +436,12 @@ def main():
             result = parse_run(case, run["bench"], output, run["returncode"], run["wall_s"])
             result["command"] = command
             results[(case[0], run["bench"])] = result
-        write_doc(results_block(record["started"], record["finished"], results, config, limits,
+        write_doc(results_block(record["started"], record["finished"], results, sources,
                                 record["cells_before"], record["cells_after"], again=True))
         return
 
-    write_passives_config(config, limits)
+    for source, (config, limits) in sources.items():
+        write_passives_config(source, config, limits)
     if arguments.one:
         case = next(case for case in CASES if case[0] == arguments.one[0])
         print(json.dumps(run_case(case, arguments.one[1]), indent=1))
@@ -431,7 +449,7 @@ def main():
 
     state_before = cells_state()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    jobs = [(case, bench) for bench, _, _ in BENCHES for case in CASES]
+    jobs = [(case, bench) for bench, _, _, _ in BENCHES for case in CASES]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {pool.submit(run_case, case, bench): (case[0], bench) for case, bench in jobs}
@@ -443,7 +461,7 @@ def main():
     (OUT / "results.json").write_text(json.dumps(
         {"started": started, "finished": finished, "cells_before": state_before, "cells_after": state_after,
          "runs": [results[key] for key in sorted(results)]}, indent=1))
-    write_doc(results_block(started, finished, results, config, limits, state_before, state_after))
+    write_doc(results_block(started, finished, results, sources, state_before, state_after))
     failed = sum(result["failed"] for result in results.values())
     print(f"{len(results)} runs, {failed} failed; {DOC} written")
 

@@ -1,6 +1,7 @@
 * birail deglitch_delay: filter delays of the deglitch alone, fed by the comparator's output stage
 .include ../cells/birail_deglitch.spice
 .include ../cells/birail_output.spice
+.include ../cells/birail_reference.spice
 
 .param tready=20u tfall=150u trise=250u tdips=350u
 
@@ -21,7 +22,13 @@ vnrdy nrdy 0 pwl(0 {vdd} {tready} {vdd} {tready + 200n} 0)
 xrdyp ready nrdy v1p2 v1p2 sg13_lv_pmos w=0.3u l=0.13u
 xrdyn ready nrdy 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
-xdut v1p2 0 in ready bod_ok arm birail_deglitch
+* V0P6 healthy throughout; VBP from the reference, whose own READY only loads it
+vv0 v0p6_src 0 {v0p6}
+rv0 v0p6_src v0p6 10
+xref v1p2 0 vbp ready_ref birail_reference
+cready_ref ready_ref 0 8f
+
+xdut v1p2 0 in ready bod_ok arm v0p6 vbp birail_deglitch
 
 * BOD_OK and ARM into the output gate, DET_OK high, RESETN into its wiring
 xout v1p2 0 v1p2 bod_ok arm resetn birail_output
@@ -29,8 +36,9 @@ cresetn resetn 0 200f
 
 * wiring between the blocks, that of benches/toplevel.inc
 cwire_ready ready 0 8f
-cwire_bod_ok bod_ok 0 2f
-cwire_arm arm 0 2f
+cwire_bod_ok bod_ok 0 3f
+cwire_arm arm 0 3f
+cwire_vbp vbp 0 18f
 
 vhalf half 0 {vdd/2}
 

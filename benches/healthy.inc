@@ -24,6 +24,7 @@
 * deglitch, filter charged
 .nodeset v(xdut.xdgl.r1)={vdd} v(xdut.xdgl.r2)={vdd} v(xdut.xdgl.r3)={vdd} v(xdut.xdgl.cf)={vdd}
 .nodeset v(xdut.xdgl.sb)=0 v(xdut.xdgl.sn)=0 v(xdut.xdgl.sp)=0.146 v(xdut.xdgl.gp)={vdd} v(xdut.xdgl.readyb)=0
+.nodeset v(xdut.xdgl.lostb)=0 v(xdut.xdgl.lostm)={vdd} v(xdut.xdgl.lost)=0
 
 * output, RESETN high
 .nodeset v(xdut.xout.nb)=0 v(xdut.xout.ns)=0 v(xdut.xout.nt)=0

@@ -1,5 +1,5 @@
-* birail_deglitch: R-C low-pass into a Schmitt trigger, gated by READY
-.subckt birail_deglitch V1P2 VSS IN READY BOD_OK ARM
+* birail_deglitch: R-C low-pass into a Schmitt trigger, gated by READY and by V0P6's presence
+.subckt birail_deglitch V1P2 VSS IN READY BOD_OK ARM V0P6 VBP
 
 * filter, tau about 10 us at tt
 * 4 x 919 squares at w - 0.08 um = 0.42 um: 5.0 Mohm at 1360 ohm/sq
@@ -21,6 +21,31 @@ xrin readyb ARM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xrip readyb ARM V1P2 V1P2 sg13_lv_pmos w=0.6u l=0.13u
 * 1 um empties 2 pF in about 30 ns; L = 0.13 um keeps its off-leakage at cf small
 xclamp cf readyb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* presence clamp: LOST empties cf whenever V0P6 has collapsed below about 0.3 V
+* MV sinks far more than MPL while V0P6 is up. Its 1.4 um2 of gate comes from series stacks of
+* 0.13 um devices, because longer sg13_lv NMOS leak nA at ff and 70 C, as much as MPL supplies.
+xmva1 lostb V0P6 mva1 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmva2 mva1 V0P6 mva2 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmva3 mva2 V0P6 mva3 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmva4 mva3 V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvb1 lostb V0P6 mvb1 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvb2 mvb1 V0P6 mvb2 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvb3 mvb2 V0P6 mvb3 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvb4 mvb3 V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvc1 lostb V0P6 mvc1 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvc2 mvc1 V0P6 mvc2 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvc3 mvc2 V0P6 mvc3 VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvc4 mvc3 V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+* W/L a sixteenth of the reference's unit source: a quarter of its branch current, about 5 nA
+xmpl lostb VBP V1P2 V1P2 sg13_lv_pmos w=0.5u l=8u
+* the first inverter switches low, so LOST follows LOSTB early on a collapse
+xlip lostm lostb V1P2 V1P2 sg13_lv_pmos w=0.15u l=0.5u
+xlin lostm lostb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xlop lost lostm V1P2 V1P2 sg13_lv_pmos w=0.6u l=0.13u
+xlon lost lostm VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* the READY clamp's size
+xclampv cf lost VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Schmitt trigger, inverting
 * L = 0.5 um PMOS limit the crowbar current while cf crawls through the window; NMOS stay

@@ -134,6 +134,11 @@ y_v0p6 = grid((y_detector + y_divider) / 2)
 box("metal3", 0.0, y_v0p6 - WIRE / 2, x_trunk, y_v0p6 + WIRE / 2)
 label("metal3", "V0P6", 0.15, y_v0p6, port=True, pin=(0.0, y_v0p6 - 0.15, 0.3, y_v0p6 + 0.15))
 
+# the deglitch's V0P6 joins the trunk through the gap between the detector and the divider
+x_dgl_v0p6, y_dgl_v0p6 = deglitch.at(0.1, 8.2)
+via_stack(x_dgl_v0p6, y_dgl_v0p6, 2, 3)
+hwire("metal3", x_trunk, x_dgl_v0p6, y_dgl_v0p6, WIRE)
+
 # TRIM: the divider's metal3 buses carried out to the left edge
 for bit in range(4):
     x, y = divider.at(2.2, 48.0 + 0.5 * bit)
@@ -152,15 +157,20 @@ hwire("metal4", x_tap_column, x_inp, y_inp, WIRE)
 via_stack(x_inp, y_inp, 2, 4)
 label("metal4", "tap", x_tap_column, grid((y_tap + y_inp) / 2))
 
-# VBP: the reference's metal3 trunk carried out of its top, metal4 over to the comparator
+# VBP: the reference's metal3 trunk carried out of its top, metal4 over to the comparator and on
+# to the deglitch, whose metal3 comes up past the comparator's right side
 x_vbp, y_vbp = reference.at(19.1, 20.5)
 x_cmp_vbp, y_cmp_vbp = comparator.at(15.0, 40.0)
+x_dgl_vbp, y_dgl_vbp = deglitch.at(55.88, 9.6)
 y_vbp_run = HEIGHT - INNER - 1.7
 vwire("metal3", x_vbp, y_vbp, y_vbp_run, WIRE)
 via_stack(x_vbp, y_vbp_run, 3, 4)
-hwire("metal4", x_vbp, x_cmp_vbp, y_vbp_run, WIRE)
+hwire("metal4", x_vbp, x_dgl_vbp, y_vbp_run, WIRE)
 vwire("metal4", x_cmp_vbp, y_cmp_vbp, y_vbp_run, WIRE)
 via_stack(x_cmp_vbp, y_cmp_vbp, 2, 4)
+via_stack(x_dgl_vbp, y_dgl_vbp, 2, 3)
+vwire("metal3", x_dgl_vbp, y_dgl_vbp, y_vbp_run, WIRE)
+via_stack(x_dgl_vbp, y_vbp_run, 3, 4)
 label("metal4", "vbp", grid((x_vbp + x_cmp_vbp) / 2), y_vbp_run)
 
 # VREF from the top edge to INN
@@ -171,7 +181,7 @@ label("metal3", "VREF", x_inn, HEIGHT - 0.15, port=True, pin=(x_inn - 0.15, HEIG
 
 # CMP_OUT: up out of the comparator, left to the column gap, down to the deglitch's IN
 x_out, y_out = comparator.at(36.15, 37.3)
-x_in, y_in = deglitch.at(-1.8, 8.72)
+x_in, y_in = deglitch.at(-1.8, 12.22)
 y_out_run = HEIGHT - INNER - 3.0
 x_out_column = column + 6.0
 box("via1", x_out - 0.095, y_out - 0.095, x_out + 0.095, y_out + 0.095)
@@ -185,7 +195,7 @@ label("metal3", "cmp_out", x_out_column, grid((y_in + y_out_run) / 2))
 
 # READY: metal3 out of the reference's right side and down the column gap, metal4 to the deglitch's top
 x_ready, y_ready = reference.at(50.88, 22.88)
-x_dgl_ready, y_dgl_ready = deglitch.at(53.05, 51.2)
+x_dgl_ready, y_dgl_ready = deglitch.at(53.05, 54.7)
 x_ready_column = column + 3.5
 y_ready_run = grid((deglitch.top + comparator.bottom) / 2)
 via_stack(x_ready, y_ready, 2, 3)
@@ -198,7 +208,7 @@ via_stack(x_dgl_ready, y_dgl_ready, 2, 4)
 label("metal3", "ready", x_ready_column, grid((y_ready + y_ready_run) / 2))
 
 # BOD_OK on metal4 and ARM on metal3, crossing once between the deglitch and the output
-x_bod, y_bod = deglitch.at(9.87, 6.8)
+x_bod, y_bod = deglitch.at(9.87, 10.3)
 x_out_bod, y_out_bod = output.at(2.55, 1.55)
 y_bod_run = output.top + 3.0
 via_stack(x_bod, y_bod, 2, 4)
@@ -208,7 +218,7 @@ vwire("metal4", x_out_bod, y_out_bod, y_bod_run, WIRE)
 via_stack(x_out_bod, y_out_bod, 2, 4)
 label("metal4", "bod_ok", x_out_bod, y_bod_run)
 
-x_arm, y_arm = deglitch.at(8.71, 7.5)
+x_arm, y_arm = deglitch.at(8.71, 11.0)
 x_out_arm, y_out_arm = output.at(4.15, 1.55)
 y_arm_run = output.top + 1.0
 via_stack(x_arm, y_arm, 2, 3)

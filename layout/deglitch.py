@@ -7,6 +7,11 @@ from draw import Block, Channel  # noqa: E402
 
 block = Block("birail_deglitch")
 
+# MV: its three stacks on one strip of diffusion, the middle one reversed, so that the twelve
+# devices match and their inner nodes need no tracks
+MV = ["lostb", "mva1", "mva2", "mva3", "VSS", "mvb3", "mvb2", "mvb1", "lostb", "mvc1", "mvc2", "mvc3", "VSS"]
+INNER = set(MV) - {"lostb", "VSS"}
+
 # devices in row order: name, kind, w, l, drain, gate, source; the well starts with its tie
 DEVICES = [
     ("xsn1", "nmos", "0.3u", "0.13u", "sn", "cf", "VSS"),
@@ -16,6 +21,10 @@ DEVICES = [
     ("xrin", "nmos", "0.3u", "0.13u", "readyb", "ARM", "VSS"),
     ("xgn1", "nmos", "1u", "0.13u", "BOD_OK", "readyb", "VSS"),
     ("xgn2", "nmos", "0.3u", "0.13u", "BOD_OK", "sb", "VSS"),
+    ("xclampv", "nmos", "1u", "0.13u", "cf", "lost", "VSS"),
+    ("xlon", "nmos", "0.3u", "0.13u", "lost", "lostm", "VSS"),
+    ("xlin", "nmos", "0.6u", "0.13u", "lostm", "lostb", "VSS"),
+    ("chain", "nmos", "0.9u", "0.13u", "V0P6", MV),
     ("well", "V1P2"),
     ("xsp1", "pmos", "0.5u", "0.5u", "sp", "cf", "V1P2"),
     ("xsp2", "pmos", "0.5u", "0.5u", "sb", "cf", "sp"),
@@ -23,12 +32,16 @@ DEVICES = [
     ("xrip", "pmos", "0.6u", "0.13u", "readyb", "ARM", "V1P2"),
     ("xgp1", "pmos", "0.6u", "0.13u", "gp", "readyb", "V1P2"),
     ("xgp2", "pmos", "0.6u", "0.13u", "BOD_OK", "sb", "gp"),
+    ("xlip", "pmos", "0.15u", "0.5u", "lostm", "lostb", "V1P2"),
+    ("xlop", "pmos", "0.6u", "0.13u", "lost", "lostm", "V1P2"),
+    ("xmpl", "pmos", "0.5u", "8u", "lostb", "VBP", "V1P2"),
     ("tap", "V1P2"),
 ]
 
-# cf and ARM on the top tracks, so that their drops from the array cross no other track
-TRACKS = ["V1P2", "sn", "sp", "sb", "gp", "readyb", "BOD_OK", "ARM", "cf"]
-PORTS = ["V1P2", "BOD_OK", "ARM"]
+# cf and ARM on the top tracks, so that their drops from the array cross no other track. V0P6's
+# track lines up with the macro's gap between the detector and the divider, where it leaves.
+TRACKS = ["V1P2", "sn", "sp", "sb", "gp", "readyb", "lostm", "lost", "V0P6", "lostb", "VBP", "BOD_OK", "ARM", "cf"]
+PORTS = ["V1P2", "BOD_OK", "ARM", "V0P6", "VBP"]
 
 RING = 2.0
 
@@ -40,18 +53,19 @@ FILTER_SEGMENT = 38.6
 DELAY_SEGMENT = 40.0
 FILTER_COUNT = 40
 DELAY_COUNT = 5
-ARRAY_Y = 9.0
+ARRAY_Y = 12.5
 
 # MIMs: CF over the filter resistors, CDLY beside it on the same Metal5 plate
 CF_SIDE = 36.5
 CDLY_SIDE = 16.0
 # CF's TopMetal1 overhangs its MIM slightly, so the gap is wider than TopMetal1 spacing asks
 CAP_GAP = 2.0
-CAP_Y = 10.9
+CAP_Y = 14.4
 # top-plate islands sit over the array heads, below the Metal5 sheet
 ISLAND_Y = ARRAY_Y + 0.5
 
 columns, _, _ = block.device_row(DEVICES)
+columns = [column for column in columns if column[2] not in INNER]
 
 # resistor array: straight segments, joined head to head in Metal1
 def segment_x(k):
@@ -92,6 +106,13 @@ for index, net in enumerate(("r1", "r2", "r3")):
 channel = Channel(block, TRACKS)
 channel.connect(columns, -RING)
 track_y = channel.y
+
+# V0P6 out to the left edge
+channel.reach("V0P6", 0.0)
+
+# VBP leaves upwards beside MPL's gate, on a stub long enough for Metal2's minimum area
+vbp_x = next(x for x, _, net in columns if net == "VBP")
+channel.reach("VBP", vbp_x + 0.6)
 
 # array ends that drop onto the channel
 for k, net in ((FILTER_COUNT - 1, "cf"), (FILTER_COUNT + DELAY_COUNT - 1, "ARM")):

@@ -85,9 +85,10 @@ class Block:
     def device_row(self, devices, pitch=0.65, region_gap=3.0, well_margin=0.31):
         """One row of devices at y = 0, each gate taken up and over its drain to a contact of its own.
 
-        `devices` holds (name, kind, w, l, drain, gate, source), or ("well", net) for an n-well tie
-        that opens a well and ("tap", net) for one that closes it. Returns the terminals as
-        (x, y, net), the wells as [left, right] and the row's right end.
+        `devices` holds (name, kind, w, l, drain, gate, source); ("chain", kind, w, l, gate, nets) for
+        devices in series on one strip of diffusion, `nets` naming its diffusions from left to right;
+        ("well", net) for an n-well tie that opens a well and ("tap", net) for one that closes it.
+        Returns the terminals as (x, y, net), the wells as [left, right] and the row's right end.
         """
         columns, wells, x = [], [], 0.0
         for entry in devices:
@@ -104,27 +105,36 @@ class Block:
                 x += 2.0
                 continue
 
-            name, kind, width, length, drain, gate, source = entry
-            device = self.place((kind, {"w": width, "l": length, "ng": "1"}), x, 0.0)
+            if entry[0] == "chain":
+                _, kind, width, length, gate, nets = entry
+            else:
+                _, kind, width, length, drain, gate, source = entry
+                nets = [source, drain]
+
+            # Chained devices overlap by one contact column, so neighbours share that diffusion.
+            device = self.pcell(kind, {"w": width, "l": length, "ng": "1"})
             metal = sorted(self.extent(device, "metal1"), key=lambda b: b.left)
             poly = self.extent(device, "poly")[0]
             active = self.extent(device, "activ")
             left, right = metal[0], metal[-1]
-            source_x = x + left.center().x
-            drain_x = x + right.center().x
-            gate_x = drain_x + pitch
+            step = right.center().x - left.center().x
+            last = x + (len(nets) - 2) * step
+            gate_x = last + right.center().x + pitch
 
             jog = max(b.top for b in active) + 0.25
-            self.box("poly", x + poly.left, poly.top, x + poly.right, jog + 0.3)
+            for k in range(len(nets) - 1):
+                self.place(device, x + k * step, 0.0)
+                self.box("poly", x + k * step + poly.left, poly.top, x + k * step + poly.right, jog + 0.3)
             self.box("poly", x + poly.left, jog, gate_x + 0.15, jog + 0.3)
             self.box("cont", gate_x - 0.08, jog + 0.07, gate_x + 0.08, jog + 0.23)
             self.box("metal1", gate_x - 0.1, jog + 0.02, gate_x + 0.1, jog + 0.28)
 
-            columns.append((source_x, left.bottom, source))
-            columns.append((drain_x, right.bottom, drain))
+            columns.append((x + left.center().x, left.bottom, nets[0]))
+            for k, net in enumerate(nets[1:]):
+                columns.append((x + right.center().x + k * step, right.bottom, net))
             columns.append((gate_x, jog + 0.02, gate))
             if kind == "pmos":
-                wells[-1][1] = max(wells[-1][1], x + max(b.right for b in active))
+                wells[-1][1] = max(wells[-1][1], last + max(b.right for b in active))
             x = gate_x + 0.5
 
         for well_left, well_right in wells:

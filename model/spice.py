@@ -51,6 +51,7 @@ BROWNOUT_GUESSES = [
     ".nodeset v(cmp_out)={vdd} v(bod_ok)={vdd} v(arm)={vdd}",
     ".nodeset v(xdgl.r1)={vdd} v(xdgl.r2)={vdd} v(xdgl.r3)={vdd} v(xdgl.cf)={vdd}",
     ".nodeset v(xdgl.sb)=0 v(xdgl.sn)=0 v(xdgl.sp)=0.146 v(xdgl.gp)={vdd} v(xdgl.readyb)=0",
+    ".nodeset v(xdgl.lostb)=0 v(xdgl.lostm)={vdd} v(xdgl.lost)=0",
 ]
 
 
@@ -74,10 +75,10 @@ def comparator_stage():
         f"vvref vref_src 0 {VREF}",
         "rvref vref_src vref 50k",
         "",
-        "* comparator biased by the reference, the deglitch input as its load with READY tied high",
+        "* comparator biased by the reference, the deglitch input as its load with READY and V0P6 tied high",
         "xref v1p2 0 vbp ready birail_reference",
         "xcmp v1p2 0 tap vref vbp cmp_out birail_comparator",
-        "xdgl v1p2 0 cmp_out v1p2 bod_ok arm birail_deglitch",
+        "xdgl v1p2 0 cmp_out v1p2 bod_ok arm v1p2 vbp birail_deglitch",
         *toplevel_loads("vbp", "tap", "cmp_out"),
     ]
 

@@ -2,7 +2,7 @@
 
 birail is a hard-reset macro on IHP SG13G2 for the stacked-die sensor patch of a wearable medical chip. It holds RESETN low while the 1.2 V analog rail (V1P2) is up and the 0.6 V digital rail (V0P6) is not, so the order in which the power manager brings up the two rails carries the system reset and no bond pad is spent on it. It also holds RESETN low whenever V0P6 browns out below a trimmed 0.500 V.
 
-Two paths meet in one gate. The rail-order detector is a split-control level converter on V1P2 whose input inverter draws its supply from a coupling capacitor and a feedback NMOS, so it powers up in reset and releases once V0P6 arrives. The brown-out path divides V0P6, compares the tap with a 0.40 V reference and filters the decision.
+Two paths meet in one gate. The rail-order detector is a split-control level converter on V1P2 whose input inverter draws its supply from a coupling capacitor and a feedback NMOS, so it powers up in reset and releases once V0P6 arrives. The brown-out path divides V0P6, compares the tap with a 0.40 V reference and filters the decision. A presence clamp empties the filter at once when V0P6 collapses towards 0 V, so that every collapse resets however short it is.
 
 ```
             V1P2 (1.08 to 1.32 V) supplies every block but the divider
@@ -60,7 +60,7 @@ The project's own rows:
 
 ## The hard macro
 
-birail ships as a GDS of 145.4 µm by 134.1 µm (0.0195 mm²), a LEF abstract and the extracted netlist of the whole. `make gds` builds the six blocks and the top level into build/gds, and `make lef` writes build/lef/birail.lef with Magic. The macro has nine pins: VSS (the outer Metal1 ring), V1P2 (a Metal2 tab from the inner ring), V0P6, TRIM0 to TRIM3 on the left edge, VREF on the top edge and RESETN on the bottom edge, all on Metal3 but the supplies. signoff/macro.toml checks the LEF against the layout (size, pins on their own nets' metal, all metal under a pin or an obstruction). The datasheet's layout section gives the blocks, their matching and their areas.
+birail ships as a GDS of 145.4 µm by 137.6 µm (0.0200 mm²), a LEF abstract and the extracted netlist of the whole. `make gds` builds the six blocks and the top level into build/gds, and `make lef` writes build/lef/birail.lef with Magic. The macro has nine pins: VSS (the outer Metal1 ring), V1P2 (a Metal2 tab from the inner ring), V0P6, TRIM0 to TRIM3 on the left edge, VREF on the top edge and RESETN on the bottom edge, all on Metal3 but the supplies. signoff/macro.toml checks the LEF against the layout (size, pins on their own nets' metal, all metal under a pin or an obstruction). The datasheet's layout section gives the blocks, their matching and their areas.
 
 ## Sign-off
 
@@ -88,6 +88,7 @@ The planted faults are patches in tests/faults, each applied by signoff to a cop
 | the input inverter's well tied to V0P6 | detector layout | lvs |
 | cross-coupled loads as wide as the diode loads (2.5 µm in place of 3.12 µm) | comparator schematic and layout | comparator_hysteresis, 0 mV at every corner |
 | the tap tree wired in reverse order, code k on the tap of code 15 − k | divider generator, netlist and layout | divider_ratio |
+| the presence clamp XCLAMPV gated from LOSTM in place of LOST | deglitch schematic and layout | presence_level, the clamp holding the filter empty with V0P6 up |
 
 The comparator fault collapses the hysteresis, which is a parameter of the trip model (Vh). The reversed tap tree passes DRC and LVS, since both views carry the same slip, and every code then reads a ratio at least one step of 1/160 off, which the divider's own row sees. The macro's rows would not: the model takes r from the divider's own run and the trim takes in the shifted input trip.
 

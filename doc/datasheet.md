@@ -2,7 +2,7 @@
 
 birail is a hard-reset macro on IHP SG13G2 for the stacked-die sensor patch of a wearable medical chip. It holds RESETN low while the 1.2 V analog rail (V1P2) is up and the 0.6 V digital rail (V0P6) is not, so the order in which the power manager brings up the two rails carries the system reset and no bond pad is spent on it. It also holds RESETN low whenever V0P6 browns out below a production-trimmed 0.500 V, and that trip holds while the logic on V0P6 switches.
 
-Two paths meet in one gate. The rail-order detector is a split-control level converter on V1P2. Its input inverter draws its supply from a coupling capacitor (CCOUPLE) and from an NMOS (MPG) fed back from the latch, so the latch powers up in reset and releases once V0P6 arrives. The brown-out path divides V0P6 with an rhigh string, selects one of 16 taps with the trim code, compares the tap with a 0.40 V reference in a comparator with hysteresis, and filters the decision with an R-C low-pass into a Schmitt trigger. A beta-multiplier reference biases the comparator and gives READY, which holds the filter empty and RESETN low while V1P2 starts or returns.
+Two paths meet in one gate. The rail-order detector is a split-control level converter on V1P2. Its input inverter draws its supply from a coupling capacitor (CCOUPLE) and from an NMOS (MPG) fed back from the latch, so the latch powers up in reset and releases once V0P6 arrives. The brown-out path divides V0P6 with an rhigh string, selects one of 16 taps with the trim code, compares the tap with a 0.40 V reference in a comparator with hysteresis, and filters the decision with an R-C low-pass into a Schmitt trigger. A beta-multiplier reference biases the comparator and gives READY, which holds the filter empty and RESETN low while V1P2 starts or returns. A presence clamp in the deglitch block holds the filter empty in the same way while V0P6 is collapsed.
 
 ```
             V1P2 (1.08 to 1.32 V) supplies every block but the divider
@@ -23,7 +23,7 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 | birail_reference | subthreshold beta multiplier, about 20 nA a branch, with a current-sensing start-up and READY |
 | birail_divider | 160 identical rhigh units (about 8 MΩ), tap ratio 133/160 at code 0 to 118/160 at code 15, four-level transmission-gate tree |
 | birail_comparator | PMOS input pair (common-centroid cross-quad), diode and cross-coupled NMOS loads at a width ratio of 1.25, second stage and inverter, CTAP of 0.5 pF at the input |
-| birail_deglitch | rhigh of about 5 MΩ and cap_cmim of 2 pF (τ ≈ 10 µs at tt) into a CMOS Schmitt trigger, emptied while READY is low |
+| birail_deglitch | rhigh of about 5 MΩ and cap_cmim of 2 pF (τ ≈ 10 µs at tt) into a CMOS Schmitt trigger, emptied while READY is low and, by the presence clamp, while V0P6 is below about 0.1 to 0.44 V |
 | birail_output | NAND3 of DET_OK, BOD_OK and ARM, the RESETN driver, and an 18 fF capacitor from V1P2 to the driver's input |
 
 birail has no logic. The trim bits are pins driven from V1P2-domain storage, and the output gate is part of the analog path, simulated with the rest of the macro in every bench. There is therefore no Icarus bench and no OpenROAD flow.
@@ -33,7 +33,7 @@ birail has no logic. The trim bits are pins driven from V1P2-domain storage, and
 | port | kind | range | notes |
 |---|---|---|---|
 | V1P2 | supply | 1.08 to 1.32 V | supplies every block but the divider |
-| V0P6 | supply, sensed | 0 to 0.66 V | feeds the divider and the detector's input gates |
+| V0P6 | supply, sensed | 0 to 0.66 V | feeds the divider, the detector's input gates and the gates of the presence clamp |
 | VSS | ground | 0 V | one ground and substrate tie |
 | VREF | input | 0.40 V | gate load only. It must be within its range whenever V1P2 is above 0.8 V, also right after a V1P2 dropout, because the macro does not monitor it |
 | TRIM0 to TRIM3 | input | V1P2 logic, static | trip code 0 to 15, 8 untrimmed. The code must come from V1P2-domain storage, since V0P6 logic would lose it in the brown-out it trims |
@@ -43,7 +43,9 @@ birail has no logic. The trim bits are pins driven from V1P2-domain storage, and
 
 When V1P2 ramps up with V0P6 at 0, the detector's latch powers up in reset and RESETN is low from V1P2 = 0.8 V on. The benches ramp V1P2 in 1 ms and in 100 ms, and hold V0P6 at 0 for 10 ms after the ramp, through which the latch stays in reset. When V0P6 arrives, DET_OK rises once V0P6 passes 0.23 to 0.36 V (fast to slow), the comparator sees the tap above its threshold, and BOD_OK rises one deglitch delay later. RESETN then goes high.
 
-While V0P6 is up, a dip below the falling trip longer than the deglitch delay pulls BOD_OK and RESETN low. The comparator's CTAP and the deglitch filter ride through the short dips of the logic's switching (200 ns each microsecond), and V1P2 ripple at 10 MHz. The latch does not re-arm on a brown-out, so DET_OK stays high.
+While V0P6 is up, a dip below the falling trip longer than the deglitch delay pulls BOD_OK and RESETN low. The comparator's CTAP and the deglitch filter ride through the short dips of the logic's switching (200 ns each microsecond), and V1P2 ripple at 10 MHz. DET_OK stays high through a brown-out. The latch is not designed to re-arm, but on a collapse of V0P6 towards 0 V it may, depending on the charge left on NX and on how fast V0P6 falls, so RESETN does not rely on it.
+
+A collapse of V0P6 takes the logic's supply away, so it resets however short it is. The presence clamp in the deglitch block watches V0P6 with short NMOS stacks against a few nA from the reference. Once V0P6 falls below the presence level (0.10 to 0.44 V over the corners, the crossings and mismatch), the clamp empties the filter capacitor as READY does, and BOD_OK and RESETN fall at once. When V0P6 returns, the clamp lets go at the presence level and the filter charges again if the comparator reads healthy, so RESETN stays low for one deglitch delay after V0P6 is back. A dip that stays above the presence level is left to the comparator and the filter, as before. A dip to 0.43 V that is shorter than the deglitch delay therefore gets no reset.
 
 After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM holds RESETN low, so every restart of V1P2 gives at least one deglitch delay of reset, and reset stays asserted throughout if V0P6 is below the trip. A dropout of about a microsecond leaves READY and ARM near 0.4 V and every NAND input stale as V1P2 returns. The capacitor from V1P2 to the driver's input then carries the return into that node, so RESETN stays low until the inputs settle (design note 40).
 
@@ -52,6 +54,7 @@ After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM hold
 | V1P2 ramps (1 ms and 100 ms in the benches), V0P6 at 0 | low, the latch powers up in reset | low (READY low, then the tap at 0) | low from V1P2 = 0.8 V on |
 | V0P6 arrives | high once V0P6 passes 0.23 to 0.36 V | high one deglitch delay after the rising trip | high |
 | V0P6 below the falling trip | stays high | low after the deglitch delay | low |
+| V0P6 collapses below the presence level | not relied on | low within about 1 µs, the clamp empties the filter | low within the fall time plus 2 µs of V0P6 leaving 0.594 V, and until one deglitch delay after V0P6 is back |
 | V1P2 dropout | high again if V0P6 is up | low until ARM, then one deglitch delay | low throughout if V0P6 is below the trip |
 
 The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs from 2 ms, dips to 0.44 V for 100 µs, and V1P2 drops out for 1, 3 and 10 µs with V0P6 at 0.46 V before V0P6 is switched off.
@@ -150,7 +153,7 @@ The hysteresis runs use each corner's own supply, and the quiescent runs are at 
 
 ## Layout
 
-birail is a hard macro of 145.4 µm by 134.1 µm (0.0195 mm²), drawn from the kit's PCells by one KLayout script a block and one for the top level (layout/birail.py), with no router. Every block is a whole subcircuit ringed by substrate ties, and LVS compares every device of it. The top level places the six block cells inside a VSS ring on Metal1 and a V1P2 ring on Metal2, and draws each wire between them by hand on Metal3 and Metal4, entering each block from above through a via stack at its port. V0P6 reaches only the divider and the detector from the left edge. TAP and CMP_OUT run down the gap between the two columns of blocks and VBP along the top, away from V0P6 and RESETN.
+birail is a hard macro of 145.4 µm by 137.6 µm (0.0200 mm²), drawn from the kit's PCells by one KLayout script a block and one for the top level (layout/birail.py), with no router. Every block is a whole subcircuit ringed by substrate ties, and LVS compares every device of it. The top level places the six block cells inside a VSS ring on Metal1 and a V1P2 ring on Metal2, and draws each wire between them by hand on Metal3 and Metal4, entering each block from above through a via stack at its port. V0P6 comes in at the left edge to the divider and the detector, and runs through the gap between them to the deglitch's presence clamp. TAP and CMP_OUT run down the gap between the two columns of blocks, and VBP along the top to the comparator and down past its right side to the deglitch, away from RESETN.
 
 | block | area | matching and notes |
 |---|---|---|
@@ -158,9 +161,9 @@ birail is a hard macro of 145.4 µm by 134.1 µm (0.0195 mm²), drawn from the k
 | reference | 1723 µm² | MN1 and the four MN2 copies as B B A B B with a dummy at each end, the PMOS mirror between dummies and well ties, R1 and R2 as twelve straight rhigh segments each (317 µm apiece), CBP over the resistors |
 | divider | 3204 µm² | the 160 units as straight rhigh segments of one length in two rows, a dummy at each row end with both ends and its body on VSS, every tap taken on metal from its junction, the transmission-gate tree and its inverters in one strip above |
 | comparator | 1876 µm² | the input pair as a cross-quad (ABBA over BAAB) with shorted dummies, the load stacks in the order diodea, crossb, crossa, diodeb so that both sides see the same neighbours, CTAP inside the cell |
-| deglitch | 3397 µm² | the filter and READY-delay resistors as 45 straight segments under CF and CDLY, which share one Metal5 plate on VSS, and the Schmitt trigger and gate in one row |
+| deglitch | 3618 µm² | the filter and READY-delay resistors as 45 straight segments under CF and CDLY, which share one Metal5 plate on VSS, and the Schmitt trigger, gate and presence clamp in one row. The clamp's twelve MV devices share one strip of diffusion as three stacks of four, the middle one reversed, under one gate on V0P6 |
 | output | 175 µm² | NAND3 and driver in one row, the 18 fF kick capacitor beside it |
-| birail | 19502 µm² | the six blocks, the two rings and the wiring |
+| birail | 20011 µm² | the six blocks, the two rings and the wiring |
 
 Block areas are signoff's figures for each drawn cell. layout/latchup.py measures the largest distance from any part of an N+ area outside a well to a contacted substrate tie, because the kit's LU.b passes an area that only touches the 20 µm zone. In the CI run it found 2.6 µm in the detector, 11.2 µm in the reference, 11.6 µm in the divider, 12.5 µm in the comparator, 2.6 µm in the deglitch and the output, and 12.5 µm in the whole macro, against 20 µm. Every port and every net that a bench probes is labelled on metal in the top cell of its block, and the top level labels DET_OK, BOD_OK, ARM, READY, CMP_OUT, VBP and TAP.
 
