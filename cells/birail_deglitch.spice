@@ -23,22 +23,24 @@ xrip readyb ARM V1P2 V1P2 sg13_lv_pmos w=0.6u l=0.13u
 xclamp cf readyb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * presence clamp: LOST empties cf whenever V0P6 has collapsed below about 0.3 V
-* MV sinks far more than MPL while V0P6 is up. Its 1.4 um2 of gate comes from series stacks of
-* 0.13 um devices, because longer sg13_lv NMOS leak nA at ff and 70 C, as much as MPL supplies.
-xmva1 lostb V0P6 mva1 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmva2 mva1 V0P6 mva2 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmva3 mva2 V0P6 mva3 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmva4 mva3 V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvb1 lostb V0P6 mvb1 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvb2 mvb1 V0P6 mvb2 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvb3 mvb2 V0P6 mvb3 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvb4 mvb3 V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvc1 lostb V0P6 mvc1 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvc2 mvc1 V0P6 mvc2 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvc3 mvc2 V0P6 mvc3 VSS sg13_lv_nmos w=0.9u l=0.13u
-xmvc4 mvc3 V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-* W/L a sixteenth of the reference's unit source: a quarter of its branch current, about 5 nA
-xmpl lostb VBP V1P2 V1P2 sg13_lv_pmos w=0.5u l=8u
+* MV sinks far more than MPL while V0P6 is up. Its 1.4 um2 of gate comes from stacks of two
+* 0.13 um devices, because longer sg13_lv NMOS leak nA at ff and 70 C. The short stacks let MPL
+* carry a whole reference branch at the same presence level, so LOSTB, about 15 fF with its
+* wiring, rises within a microsecond of a collapse even at slow.
+xmva1 lostb V0P6 mva VSS sg13_lv_nmos w=0.9u l=0.13u
+xmva2 mva V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvb1 lostb V0P6 mvb VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvb2 mvb V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvc1 lostb V0P6 mvc VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvc2 mvc V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvd1 lostb V0P6 mvd VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvd2 mvd V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmve1 lostb V0P6 mve VSS sg13_lv_nmos w=0.9u l=0.13u
+xmve2 mve V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvf1 lostb V0P6 mvf VSS sg13_lv_nmos w=0.9u l=0.13u
+xmvf2 mvf V0P6 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+* the reference's unit source: one branch current, about 20 nA at tt
+xmpl lostb VBP V1P2 V1P2 sg13_lv_pmos w=1u l=4u
 * the first inverter switches low, so LOST follows LOSTB early on a collapse
 xlip lostm lostb V1P2 V1P2 sg13_lv_pmos w=0.15u l=0.5u
 xlin lostm lostb VSS VSS sg13_lv_nmos w=0.6u l=0.13u

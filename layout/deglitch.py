@@ -7,9 +7,9 @@ from draw import Block, Channel  # noqa: E402
 
 block = Block("birail_deglitch")
 
-# MV: its three stacks on one strip of diffusion, the middle one reversed, so that the twelve
+# MV: its six stacks on one strip of diffusion, every other one reversed, so that the twelve
 # devices match and their inner nodes need no tracks
-MV = ["lostb", "mva1", "mva2", "mva3", "VSS", "mvb3", "mvb2", "mvb1", "lostb", "mvc1", "mvc2", "mvc3", "VSS"]
+MV = ["lostb", "mva", "VSS", "mvb", "lostb", "mvc", "VSS", "mvd", "lostb", "mve", "VSS", "mvf", "lostb"]
 INNER = set(MV) - {"lostb", "VSS"}
 
 # devices in row order: name, kind, w, l, drain, gate, source; the well starts with its tie
@@ -34,7 +34,7 @@ DEVICES = [
     ("xgp2", "pmos", "0.6u", "0.13u", "BOD_OK", "sb", "gp"),
     ("xlip", "pmos", "0.15u", "0.5u", "lostm", "lostb", "V1P2"),
     ("xlop", "pmos", "0.6u", "0.13u", "lost", "lostm", "V1P2"),
-    ("xmpl", "pmos", "0.5u", "8u", "lostb", "VBP", "V1P2"),
+    ("xmpl", "pmos", "1u", "4u", "lostb", "VBP", "V1P2"),
     ("tap", "V1P2"),
 ]
 
@@ -110,9 +110,8 @@ track_y = channel.y
 # V0P6 out to the left edge
 channel.reach("V0P6", 0.0)
 
-# VBP leaves upwards beside MPL's gate, on a stub long enough for Metal2's minimum area
-vbp_x = next(x for x, _, net in columns if net == "VBP")
-channel.reach("VBP", vbp_x + 0.6)
+# VBP leaves upwards near the block's right edge, clear of the comparator above it in the macro
+channel.reach("VBP", 56.48)
 
 # array ends that drop onto the channel
 for k, net in ((FILTER_COUNT - 1, "cf"), (FILTER_COUNT + DELAY_COUNT - 1, "ARM")):

@@ -232,7 +232,15 @@ class Session:
 
     def __init__(self, header, folder, tag, v0p6, vdd, temp, header_temp):
         self.folder, self.tag, self.count = folder, tag, 0
-        guesses = operating_point_guesses(header, folder, f"{tag}_guesses", v0p6, vdd, temp, header_temp)
+        # Guesses whose first point fails every fallback of ngspice are taken once more from RETRY
+        # higher, as a refused sweep is (design note 45).
+        self.retried_guesses = 0
+        try:
+            guesses = operating_point_guesses(header, folder, f"{tag}_guesses", v0p6, vdd, temp, header_temp)
+        except MeasurementError:
+            self.retried_guesses = 1
+            guesses = operating_point_guesses(header, folder, f"{tag}_guesses_again", v0p6 + RETRY, vdd, temp,
+                                              header_temp)
         path = folder / f"{tag}.sp"
         path.write_text(macro_netlist(header, tag, [], guesses=guesses))
         self.log = open(folder / f"{tag}.log", "w")

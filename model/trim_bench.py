@@ -69,6 +69,7 @@ def main():
     print(f"trip_mv = {trimmed:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"retried_sweeps = {session.retries}")
+    print(f"retried_guesses = {session.retried_guesses}")
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.2f}")
 
 

@@ -23,7 +23,7 @@ Two paths meet in one gate. The rail-order detector is a split-control level con
 | birail_reference | subthreshold beta multiplier, about 20 nA a branch, with a current-sensing start-up and READY |
 | birail_divider | 160 identical rhigh units (about 8 MΩ), tap ratio 133/160 at code 0 to 118/160 at code 15, four-level transmission-gate tree |
 | birail_comparator | PMOS input pair (common-centroid cross-quad), diode and cross-coupled NMOS loads at a width ratio of 1.25, second stage and inverter, CTAP of 0.5 pF at the input |
-| birail_deglitch | rhigh of about 5 MΩ and cap_cmim of 2 pF (τ ≈ 10 µs at tt) into a CMOS Schmitt trigger, emptied while READY is low and, by the presence clamp, while V0P6 is below about 0.1 to 0.44 V |
+| birail_deglitch | rhigh of about 5 MΩ and cap_cmim of 2 pF (τ ≈ 10 µs at tt) into a CMOS Schmitt trigger, emptied while READY is low and, by the presence clamp, while V0P6 is below the presence level |
 | birail_output | NAND3 of DET_OK, BOD_OK and ARM, the RESETN driver, and an 18 fF capacitor from V1P2 to the driver's input |
 
 birail has no logic. The trim bits are pins driven from V1P2-domain storage, and the output gate is part of the analog path, simulated with the rest of the macro in every bench. There is therefore no Icarus bench and no OpenROAD flow.
@@ -45,7 +45,7 @@ When V1P2 ramps up with V0P6 at 0, the detector's latch powers up in reset and R
 
 While V0P6 is up, a dip below the falling trip longer than the deglitch delay pulls BOD_OK and RESETN low. The comparator's CTAP and the deglitch filter ride through the short dips of the logic's switching (200 ns each microsecond), and V1P2 ripple at 10 MHz. DET_OK stays high through a brown-out. The latch is not designed to re-arm, but on a collapse of V0P6 towards 0 V it may, depending on the charge left on NX and on how fast V0P6 falls, so RESETN does not rely on it.
 
-A collapse of V0P6 takes the logic's supply away, so it resets however short it is. The presence clamp in the deglitch block watches V0P6 with short NMOS stacks against a few nA from the reference. Once V0P6 falls below the presence level (0.10 to 0.44 V over the corners, the crossings and mismatch), the clamp empties the filter capacitor as READY does, and BOD_OK and RESETN fall at once. When V0P6 returns, the clamp lets go at the presence level and the filter charges again if the comparator reads healthy, so RESETN stays low for one deglitch delay after V0P6 is back. A dip that stays above the presence level is left to the comparator and the filter, as before. A dip to 0.43 V that is shorter than the deglitch delay therefore gets no reset.
+A collapse of V0P6 takes the logic's supply away, so it resets however short it is. The presence clamp in the deglitch block watches V0P6 with short NMOS stacks against one branch current of the reference (about 20 nA at tt). Once V0P6 falls below the presence level (0.10 to 0.44 V over the corners, the crossings and mismatch), the clamp empties the filter capacitor as READY does, and BOD_OK and RESETN fall at once. When V0P6 returns, the clamp lets go at the presence level and the filter charges again if the comparator reads healthy, so RESETN stays low for one deglitch delay after V0P6 is back. The clamp needs about a microsecond below the presence level to fire at slow, where LOST rose 0.96 µs after a 0.1 µs fall began (release bench, blocks extracted, `signoff sim` of 2026-12-25). A dip that stays above the presence level is left to the comparator and the filter, as before. A dip to 0.43 V that is shorter than the deglitch delay therefore gets no reset.
 
 After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM holds RESETN low, so every restart of V1P2 gives at least one deglitch delay of reset, and reset stays asserted throughout if V0P6 is below the trip. A dropout of about a microsecond leaves READY and ARM near 0.4 V and every NAND input stale as V1P2 returns. The capacitor from V1P2 to the driver's input then carries the return into that node, so RESETN stays low until the inputs settle (design note 40).
 

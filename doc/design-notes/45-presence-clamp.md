@@ -6,18 +6,30 @@ The release bench now ends with three such collapses, 0.1, 1 and 4 µs falls eac
 
 ## Fix
 
-A presence clamp in the deglitch block. MV, three series stacks of four sg13_lv NMOS of 0.9/0.13 µm with their gates on V0P6 (1.40 µm² of gate), pulls LOSTB down against MPL, a 0.5/8 µm PMOS on VBP that sources about 5 nA, a quarter of a reference branch. Two inverters take LOSTB to LOST, and XCLAMPV, the READY clamp's size, empties CF while LOST is high. The first inverter switches low (a 0.15/0.5 µm PMOS against a 0.6/0.13 µm NMOS), so LOST follows LOSTB early in a fall. The block gains the ports V0P6 and VBP.
+A presence clamp in the deglitch block. MV, six stacks of two sg13_lv NMOS of 0.9/0.13 µm with their gates on V0P6 (1.40 µm² of gate), pulls LOSTB down against MPL, a PMOS on VBP of the reference's unit size (1/4 µm) that sources one reference branch, about 20 nA at tt. Two inverters take LOSTB to LOST, and XCLAMPV, the READY clamp's size, empties CF while LOST is high. The first inverter switches low (a 0.15/0.5 µm PMOS against a 0.6/0.13 µm NMOS), so LOST follows LOSTB early in a fall. The block gains the ports V0P6 and VBP.
 
-The presence level is where MV's current equals MPL's. Longer MV devices were not used, because the "V0P6 collapse" section of the birail architecture gives 2.6 nA at VGS = 0 for a 0.3/1 µm sg13_lv NMOS at ff and 70 °C, as much as MPL supplies. The gate area for matching therefore comes from series stacks of short devices. From the deglitch's presence bench on the schematic (a DC sweep of V0P6 from 0.6 V down, LOST read at half of V1P2; `signoff sim` on scratch configurations of the deglitch schematic, 2026-12-25):
+The presence level is where MV's current equals MPL's. Longer MV devices were not used, because the "V0P6 collapse" section of the birail architecture gives 2.6 nA at VGS = 0 for a 0.3/1 µm sg13_lv NMOS at ff and 70 °C. The gate area for matching therefore comes from stacks of short devices. The level must stay above 0.10 V, so that a collapse is caught before V0P6 reaches 0, and below 0.44 V, clear of the lowest dips the macro must ride out (10 mV below the falling trip at code 0, about 0.458 V).
 
-| MV | tt | slow | fast | ss, bcs, 0 °C | ff, wcs, 70 °C | mismatch σ, 20 samples |
+## First sizing: too slow once drawn
+
+The first clamp had MV as three stacks of four of the same devices and MPL at 0.5/8 µm, a quarter of a branch (about 5 nA). Its presence level on the schematic (the presence bench, a DC sweep of V0P6 from 0.6 V down with LOST read at half of V1P2; `signoff sim` on scratch configurations of the deglitch schematic, 2026-12-25) was 0.261 V at tt, 0.356 V at slow and 0.164 V at fast, 0.371 V and 0.141 V at the two passive crossings, with 5 mV of σ over 20 mismatch samples. An earlier try with two stacks of six gave 0.293, 0.382 and 0.200 V and was dropped for its margin at slow. On the schematic blocks every collapse row was met.
+
+The clean-clone CI run of 78bc815 (2026-12-25), with every block extracted, missed collapse_hold at tt (−0.385 µs) and at slow (−0.304 µs). On the 0.1 µs fall RESETN fell through the detector's re-arm and rose again while V0P6 came back, since the clamp never fired. A copy of the release bench that saved the clamp's nodes at tt showed why. The fall coupled LOSTB down to −66 mV, and MPL then charged it at 0.36 V/µs, so it peaked at 0.466 V, short of the first inverter's threshold, before V0P6 returned. LOSTB carries 9.7 fF of extracted wiring beside 3 to 4 fF of device capacitance, so 5 nA needs well over a microsecond.
+
+MV is now six stacks of two, with the same twelve devices and gate area, which makes it four times stronger at the same gate voltage. MPL then carries four times the current, a whole branch, for about the same presence level:
+
+| presence level | tt | slow | fast | ss, bcs, 0 °C | ff, wcs, 70 °C | 20 mismatch samples at slow and fast |
 |---|---|---|---|---|---|---|
-| two stacks of six | 0.293 V | 0.382 V | 0.200 V | | | |
-| three stacks of four | 0.261 V | 0.356 V | 0.164 V | 0.371 V | 0.141 V | 5.1 mV at slow, 4.9 mV at fast |
+| three stacks of four, 5 nA | 0.261 V | 0.356 V | 0.164 V | 0.371 V | 0.141 V | 0.157 to 0.366 V |
+| six stacks of two, 20 nA | 0.250 V | 0.348 V | 0.149 V | 0.364 V | 0.125 V | 0.143 to 0.356 V |
 
-Two stacks of six left 58 mV between slow and the 0.44 V limit, and three stacks of four leave 84 mV at slow and 70 mV at the ss, bcs crossing, with the same gate area. The level must stay above 0.10 V, so that a collapse is caught before V0P6 reaches 0, and below 0.44 V, clear of the lowest dips the macro must ride out (10 mV below the falling trip at code 0, about 0.458 V).
+The crossings are schematic runs (`python3 benches/crossings.py --one`), and the other columns of the second row come from `signoff run signoff/deglitch.toml` on the extracted deglitch, which gave the same figures as the schematic at slow and fast. The lower end at ff, wcs and 70 °C comes down by 16 mV, because two-device stacks leak more with V0P6 at 0. With 20 mismatch samples there it reached 0.119 V, 19 mV above the limit, and 0.375 V at ss, bcs and 0 °C. On the extracted blocks (`signoff sim signoff/birail.toml release`, 2026-12-25) every collapse row was then met at tt, slow and fast, with collapse_hold at least 7.99 µs. At slow LOST rose 0.96 µs after the 0.1 µs fall began, with V0P6 at 0, about 0.75 µs before V0P6 came back above the presence level. The clamp thus needs about a microsecond below the presence level at slow, and a collapse much shorter than that is left to the detector and the filter.
 
-The layout puts the twelve MV devices on one strip of diffusion, the middle stack reversed, so that they match and their inner nodes need no channel tracks. Five new nets (V0P6, VBP, LOSTB, LOSTM, LOST) add 3.5 µm to the deglitch's channel, and the macro grows from 145.4 by 134.1 µm to 145.4 by 137.6 µm (0.0200 mm²). The top level's share of VBP grew from 8 to 18 fF with the run down to the deglitch, and BOD_OK and ARM from 2 to 3 fF, so benches/toplevel.inc and the block benches carry those loads.
+The layout puts the twelve MV devices on one strip of diffusion, every other stack reversed, so that they match and their inner nodes need no channel tracks. Five new nets (V0P6, VBP, LOSTB, LOSTM, LOST) add 3.5 µm to the deglitch's channel, and the macro grows from 145.4 by 134.1 µm to 145.4 by 137.6 µm (0.0200 mm²). The top level's share of VBP grew from 8 to 18 fF with the run down to the deglitch, and BOD_OK and ARM from 2 to 3 fF, so benches/toplevel.inc and the block benches carry those loads.
+
+## A trim die whose guesses did not converge
+
+The same CI run lost one trim run of 480 (tt, 0 °C, 1.32 V, sample 37). The operating point of its guesses at V0P6 = 0.557 V failed Newton, gmin stepping, source stepping and the transient fallback. Run again by hand on that die's deck, it also failed at 0.547 V, and converged at 0.567 V, or at 0.557 V without the clamp's three nodesets. The guesses are now taken once more from 10 mV higher when the first try fails, as a refused sweep is, and the trim bench prints retried_guesses. With the resized clamp all 40 dies at tt, 0 °C and 1.32 V passed without a retry (`signoff sim signoff/birail.toml trim --corner tt --at vdd=1.32 --at temp=0`, 2026-12-25).
 
 ## A planted fault that the bench first missed
 
