@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any design work, and a second review of the plan added cases C1 to C3. The layout plan
 got a review of its own, whose cases are L1 to L5, and so did the plan for the whole macro, whose cases are M1 to M4.
+M5 is a gap that a run of the drawn macro found later, and P1 to P3 come from the review of the plan for its fix, the presence clamp.
 Each finding below names the failing case, how serious it is, what was changed, and the bench or row
 that now covers it. Figures of R1 to L5 are at tt unless a corner is named, from the clean-clone CI run of 896f093
 (``signoff run`` on signoff/birail.toml, signoff/detector.toml and signoff/comparator.toml, 2026-12-25), in which the
-detector and comparator are extracted and the other blocks are schematics. Figures of M1 to M4 come from the CI run
+detector and comparator are extracted and the other blocks are schematics. Figures of M1 to M5 and P1 to P3 come from the CI run
 named in the README, with every block drawn and extracted. Figures that a bench prints but no row holds
 come from the logs of the same run.
 
@@ -133,7 +134,7 @@ come from the logs of the same run.
      - The CI, which may run on 2 cores and must finish within 120 minutes, had no CPU budget, and a clean-clone run of 2dbc6ca already spent about 120 core-minutes in signoff/birail.toml, most of it in the trim's full-range sweeps.
      - serious
      - A budget of 180 core-minutes for the whole CI and 75 for each macro configuration. The trim sweeps a window around each trip at 0.5 mV (557 to 481 mV for the input, about 53 mV around each prediction) in one ngspice session a die, from complete guesses taken at the run's own supply and temperature (design notes 39 and 44), and the macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
-     - The README's CI time: the CI run took 133.7 core-minutes in all, under the 180 of the budget, and signoff/birail.toml 115, over its 75 (design note 43). The trim took 3128 s of CPU there, against 4517 s in the run of 2dbc6ca.
+     - The README's CI time: the CI run took 155.8 core-minutes in all, under the 180 of the budget, and signoff/birail.toml 137.8, over its 60 (design note 43). The trim took 3535 s of CPU there, against 4517 s in the run of 2dbc6ca.
    * - M2
      - benches/startup.sp read startup_na from a device vector of the reference, which ngspice reads as 0 without a word once the reference is drawn and its devices are renumbered.
      - minor
@@ -147,6 +148,25 @@ come from the logs of the same run.
    * - M4
      - Dropping the wire-load estimates of the top level together with those of the drawn blocks would leave DET_OK, VBP, TAP, CMP_OUT, READY, BOD_OK and ARM bare in every row of signoff/birail.toml.
      - minor
-     - cells/birail.spice carries no capacitors, since LVS compares it with the drawn top level. The estimates live in benches/toplevel.inc, which only signoff/birail.toml switches on, and they are the drawn top level's share of each net in the extraction of the whole macro, less the blocks' own: 6, 8, 6, 8, 8, 2 and 2 fF for DET_OK, VBP, TAP, CMP_OUT, READY, BOD_OK and ARM, against 5 to 10 fF before.
-     - Every row of signoff/birail.toml, and macro_main in signoff/macro.toml on the whole macro extracted: every row met but hysteresis_typical_low_supply_hot (signoff/pending), and macro_main with no failed check at tt, slow and fast.
-
+     - cells/birail.spice carries no capacitors, since LVS compares it with the drawn top level. The estimates live in benches/toplevel.inc, which only signoff/birail.toml switches on, and they are the drawn top level's share of each net in the extraction of the whole macro, less the blocks' own: 6, 18, 6, 8, 8, 3 and 3 fF for DET_OK, VBP, TAP, CMP_OUT, READY, BOD_OK and ARM, with VBP run down to the deglitch's presence clamp.
+     - Every row of signoff/birail.toml, and macro_main in signoff/macro.toml on the whole macro extracted: every row met, and macro_main with no failed check at tt, slow and fast.
+   * - M5
+     - With V1P2 up, a V0P6 collapse to 0 V in 1 to 4 µs that stays at 0 for 1 µs and returns in 1 µs kept RESETN / V1P2 at 0.99999 at fast on the whole macro's extraction of 6a8a7ed. V0P6 was below the trip for less than the 6.2 µs deglitch delay, so the filter took it for a dip, and the detector did not re-arm. At tt and slow the detector did re-arm and gave a runt of 1.4 to 1.8 µs.
+     - serious
+     - A presence clamp in the deglitch block: MV, six stacks of two 0.9/0.13 µm NMOS on V0P6, against MPL, one reference branch from VBP, and two inverters to XCLAMPV, which empties CF while V0P6 is below the presence level. The release bench ends with three collapses (design note 45).
+     - Rows collapse_assert_fall_100ns, collapse_assert_fall_1us and collapse_assert_fall_4us: at most 0.173, 1.12 and 3.50 µs (fast) against 2.1, 3 and 6 µs. collapse_hold at least 7.99 µs (fast) against 2 µs. The first clamp, a quarter branch, missed collapse_hold at tt and slow once the blocks were extracted (CI run of 78bc815), which the resized clamp mends.
+   * - P1
+     - collapse_assert read from V0P6 crossing 0.2 V goes negative on the 4 µs fall at slow, where the presence level is near 0.36 V, and signoff fails a lone maximum that is met only by being negative.
+     - serious
+     - Each fall is timed from V0P6 leaving 99 % of its level (0.594 V at 0.6 V) and held to the fall time plus 2 µs, so it is positive by construction, and a collapse that does not assert before the next one voids the run.
+     - collapse_assert in the release bench: at least 0.145, 0.937 and 2.546 µs (slow) for the three falls.
+   * - P2
+     - A presence window of 0.15 to 0.42 V cannot be held over the corners and the passive crossings, and a single 0.3/0.13 µm MV adds 20 mV of σ. Longer MV devices leak as much as MPL supplies at ff and 70 °C.
+     - serious
+     - The window is set by what the clamp must do, 0.10 to 0.44 V. MV is stacks of 0.13 µm devices with 1.40 µm² of gate, the presence row has 20 mismatch samples at slow and fast, and the crossing run covers both passive crossings.
+     - presence_level and presence_level_mismatch in signoff/deglitch.toml: 0.149 to 0.348 V over the corners and 0.143 to 0.356 V over the samples, with about 4 mV of σ. In the crossing run recorded in doc/crossings.md (schematic) the samples span 0.119 V (ff MOS, wcs passives, 70 °C) to 0.375 V (ss MOS, bcs passives, 0 °C).
+   * - P3
+     - In birail33, three VCAS diodes float an lv drain under its cascode up to 1.44 V at slow while V0P6 is absent, and an hv MPL of 3.2 nA makes LOST 1.46 µs late.
+     - serious
+     - VCAS from two hv diodes, MPL about 8 nA at slow with MV widened, and the collapse bench of birail33 prints lv_stress_v.
+     - Not built yet: birail33 stands on signoff/pending. The birail clamp showed the same hazard, since 5 nA into LOSTB was too slow once drawn (design note 45).

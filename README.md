@@ -27,15 +27,15 @@ Each figure is the worst over the sign-off corners tt (1.2 V, 27 °C), slow (ss,
 |---|---|---|---|
 | main_typical, main_corners: failed checks of the chain bench | 0 | 0 | blocks extracted |
 | macro_main: the same on the whole macro | 0 | 0 | whole macro |
-| reset_held_1ms, RESETN / V1P2 before V0P6, 20 samples | ≤ 0.1 | 6.6e-6 (fast) | blocks extracted |
+| reset_held_1ms, RESETN / V1P2 before V0P6, 20 samples | ≤ 0.1 | 5.9e-6 (fast) | blocks extracted |
 | reset_held_100ms | ≤ 0.1 | 5.2e-6 (fast) | blocks extracted |
 | release, V0P6 settled to RESETN high | ≤ 200 µs (stretch 50 µs) | 23.6 µs (slow) | blocks extracted |
 | trip_trimmed, 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 496.8 to 502.8 mV | blocks extracted |
 | trip_untrimmed (stretch) | 475 to 525 mV | 490.8 to 507.2 mV | blocks extracted |
 | hysteresis at V0P6 | 15 to 35 mV | 21.55 to 22.85 mV | blocks extracted |
 | rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9992 (slow) | blocks extracted |
-| rejection_assert | ≤ 30 µs | 19.65 µs (slow) | blocks extracted |
-| quiescent current, tt | ≤ 0.4 µA | 0.170 µA | blocks extracted |
+| rejection_assert | ≤ 30 µs | 19.74 µs (slow) | blocks extracted |
+| quiescent current, tt | ≤ 0.4 µA | 0.189 µA | blocks extracted |
 | model_agreement | ≤ 3 mV | 0.32 mV (slow) | model against blocks extracted |
 | startup, current error after the ramp | ≤ 10 % | 0.00016 % (slow) | blocks extracted |
 | reference_startup | ≤ 10 % | 0.0013 % (slow) | block |
@@ -48,14 +48,20 @@ The project's own rows:
 |---|---|---|---|
 | detector_held_1ms, detector_held_100ms | ≤ 0.1 | 1.1e-5, 7.3e-6 (fast) | blocks extracted |
 | reference_running, reference_running_100ms | 12 to 32 nA | 12.6 to 29.8 nA | blocks extracted |
-| release_after_100ms | ≤ 200 µs | 18.7 µs (slow) | blocks extracted |
+| release_after_100ms | ≤ 200 µs | 18.6 µs (slow) | blocks extracted |
 | power_up_plain, RESETN / V1P2 | ≥ 0.9 | 1.000 | blocks extracted |
 | hysteresis_slow_hot (ss, 70 °C, 1.08 V) | 15 to 35 mV | 29.85 mV | blocks extracted |
 | hysteresis_typical_low_supply_cold (tt, 0 °C, 1.08 V) | 15 to 35 mV | 20.65 mV | blocks extracted |
-| hysteresis_typical_low_supply_hot (tt, 70 °C, 1.08 V) | 15 to 35 mV | no figure, on signoff/pending | blocks extracted |
+| hysteresis_typical_low_supply_hot (tt, 70 °C, 1.08 V) | 15 to 35 mV | 26.95 mV | blocks extracted |
 | detector_nx_held, NX while held | ≥ 0.6 V | 0.893 V (slow) | block |
 | divider_ratio, worst r(code) error | ≤ 2e-4 | 6.2e-5 (fast) | block |
+| collapse_assert_fall_100ns, V0P6 leaving 0.594 V to RESETN below 10 % of V1P2, 0.1 µs fall | ≤ 2.1 µs | 0.173 µs (fast) | blocks extracted |
+| collapse_assert_fall_1us, the same with a 1 µs fall | ≤ 3 µs | 1.12 µs (fast) | blocks extracted |
+| collapse_assert_fall_4us, the same with a 4 µs fall | ≤ 6 µs | 3.50 µs (fast) | blocks extracted |
+| collapse_hold, V0P6 back at 0.594 V to RESETN above 90 % of V1P2 | ≥ 2 µs | 7.99 µs (fast) | blocks extracted |
 | deglitch_delay | 1 to 25 µs | 6.2 to 14.7 µs | block |
+| presence_level, V0P6 where the presence clamp takes hold | 0.10 to 0.44 V | 0.149 to 0.348 V | block |
+| presence_level_mismatch, 20 samples at slow and fast | 0.10 to 0.44 V | 0.143 to 0.356 V | block |
 | output_edges, RESETN 20 to 80 % | ≤ 2.5 ns | 0.75 ns (slow) | block |
 
 ## The hard macro
@@ -68,16 +74,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF OPEN, 20 of 21 spec items met, the 21st on signoff/pending | 6911 s (115.2 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 391 s (6.5 min) |
-| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 439 s (7.3 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 50 s |
-| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 28 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 41 s |
-| signoff/deglitch.toml | analog | DRC, LVS and deglitch_delay on the extracted deglitch | SIGNOFF PASS | 82 s |
-| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 24 s |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 25 of 25 spec items | 8269 s (137.8 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 408 s (6.8 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 346 s (5.8 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 49 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 25 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 34 s |
+| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 156 s (2.6 min) |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 20 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit bd5a1fd, 2026-12-25. It exited 0, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples at slow and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 2b4fad6, 2026-12-25. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -88,7 +94,7 @@ The planted faults are patches in tests/faults, each applied by signoff to a cop
 | the input inverter's well tied to V0P6 | detector layout | lvs |
 | cross-coupled loads as wide as the diode loads (2.5 µm in place of 3.12 µm) | comparator schematic and layout | comparator_hysteresis, 0 mV at every corner |
 | the tap tree wired in reverse order, code k on the tap of code 15 − k | divider generator, netlist and layout | divider_ratio |
-| the presence clamp XCLAMPV gated from LOSTM in place of LOST | deglitch schematic and layout | presence_level, the clamp holding the filter empty with V0P6 up |
+| the presence clamp XCLAMPV gated from LOSTM in place of LOST | deglitch schematic and layout | presence_level: the clamp holds the filter empty with V0P6 up, and the presence bench gives no level |
 
 The comparator fault collapses the hysteresis, which is a parameter of the trip model (Vh). The reversed tap tree passes DRC and LVS, since both views carry the same slip, and every code then reads a ratio at least one step of 1/160 off, which the divider's own row sees. The macro's rows would not: the model takes r from the divider's own run and the trim takes in the shifted input trip.
 
@@ -139,13 +145,12 @@ signoff loads the kit's compiled models before any OSDI file of the project's. T
 
 ## Crossings
 
-Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. In the last run (`make crossings`, 2026-12-25, schematic, 48 runs of startup, release, held_1ms with two samples, hysteresis, chain and rejection) signoff printed met for every row at every crossing. The tightest were the reference current, 12.9 nA with ff MOS and wcs passives at 0 °C and 30.9 nA with ss MOS and bcs passives at 70 °C against 12 to 32 nA, and the assert after a sustained dip, 19.2 µs with ff MOS and wcs passives at 0 °C against 30 µs. The first run's one failed run, the hysteresis check transient at ss, 70 °C and 1.08 V (design note 26), is kept as the row hysteresis_slow_hot. The passive crossings cannot be kept as rows, because `at` moves only supply and temperature on a corner.
+Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. In the last run (`make crossings`, 2026-12-25, commit 2b4fad6, schematic, 56 runs of startup, release with its three collapses, held_1ms with two samples, hysteresis, chain, rejection and the deglitch's presence bench with 20 mismatch samples) signoff printed met for every row at every crossing but in one run. The hysteresis bench voided its run with ff MOS, wcs passives, 0 °C and 1.32 V, because its rising DC sweep at code 8 and its check transient differed by 1.66 mV, the weakness of design note 35, and doc/crossings.md keeps it as a listed miss. The tightest were the reference current, 12.9 nA with ff MOS and wcs passives at 0 °C and 30.9 nA with ss MOS and bcs passives at 70 °C against 12 to 32 nA, the assert after a sustained dip, 19.1 µs with ff MOS and wcs passives at 0 °C against 30 µs, and the presence level, 0.119 V in a mismatch sample with ff MOS and wcs passives at 70 °C against 0.10 V. The first run's one failed run, the hysteresis check transient at ss, 70 °C and 1.08 V (design note 26), is kept as the row hysteresis_slow_hot. The passive crossings cannot be kept as rows, because `at` moves only supply and temperature on a corner.
 
 ## What is not met or not built
 
-signoff/pending is the one list, and CI prints it. Every row of the specification is met in every configuration. These stay on the list:
+signoff/pending is the one list, and CI prints it. Every row of the specification and every row of the project's own is met in every configuration. These stay on the list:
 
-- hysteresis_typical_low_supply_hot, the project's own row at tt, 1.08 V and 70 °C. The hysteresis bench cannot read the rising trip at code 8 there, because the DC sweep fails to converge where the comparator flips up, and the run is voided. Its best figure is 26.95 mV. Design note 35 records the three attempts.
 - The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b in every block and the whole macro and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
 - birail33, the 3.3 V variant, is not built yet.
 
@@ -153,4 +158,4 @@ The LEF is checked by signoff's own lef check in signoff/macro.toml, so the proj
 
 ## CI time
 
-The CI run named under Sign-off took 1735 s of wall time for `make check` on 8 cores (28 minutes 55 s for the whole of `.ci/run`, against an aim of 30 minutes) and 8019 s of CPU, 133.7 core-minutes (user 7888 s and system 131 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the budget, so on 2 cores it would take about 70 minutes. signoff/birail.toml took 1261 s of wall time and 115 core-minutes, over its budget of 75: 3128 s in the 480 trim runs (6.5 s a run, the most 32 s), 2060 s of ngspice time in the three rejection runs, 412 s in chain and 414 s in the 60 held_1ms runs, and under 190 s in every other bench. Design note 43 breaks down the same configuration in the run of 603e038 and names what would bring it under budget. The other seven configurations took 18 core-minutes together, most of it the detector's three planted faults and the whole macro's chain. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI. The run before it, of 603e038, differed only in the layout scripts' shared primitives (the same GDS layer by layer) and printed the same figure in every row.
+The CI run named under Sign-off took 1892 s of wall time for `make check` on 8 cores (31 minutes 32 s for the whole of `.ci/run`, against an aim of 30 minutes) and 9351 s of CPU, 155.8 core-minutes (user 9196 s and system 155 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 80 minutes. signoff/birail.toml took 1459 s of wall time and 8269 s of CPU, 137.8 core-minutes, over its budget of 60: 3535 s in the 480 trim runs (a median of 5.8 s a run, the most 36 s), 2058 s of ngspice time in the three rejection runs, 712 s in chain, 687 s in the 60 held_1ms runs, 476 s in release with its three collapses, 269 s in hysteresis, and under 110 s in every other bench. In the clean-clone run of bd5a1fd, before the presence clamp, the same configuration took 115.2 core-minutes. The clamp's nodes make each transient of the macro about a fifth slower (held_1ms without mismatch took 5.65 and 8.15 s of analysis at tt and slow on the tree of 6a8a7ed, and 6.88 and 9.76 s on that of 2b4fad6), and the release bench's three collapses add about 150 µs of simulated time. Design note 43 names what would bring the configuration under budget. The other seven configurations took 17.3 core-minutes together, most of it the whole macro's chain and the detector's three planted faults. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

@@ -30,27 +30,24 @@ For each block we take the shortest bench whose figures depend on it. The refere
 
 The held_1ms rows ask for 20 mismatch samples. `signoff sim` with `--samples 0` runs the deck once with no mismatch and leaves both sampled rows out of its judgement, and `--samples 1` is refused ("--samples 0, or 2 or more"). The crossings therefore run held_1ms with `--samples 2`, the fewest that signoff takes, so signoff judges reset_held_1ms and detector_held_1ms on two mismatch samples at each crossing, not on the 20 of the sign-off corners. Note that `--corner` also puts main_typical, which holds at tt alone in the sign-off configuration, on signoff's table at each crossing, with the limit of main_corners.
 
-In the run below every row was met at every crossing but in one failed run. The hysteresis bench with ff MOS, wcs passives, 70 °C and 1.32 V printed all its figures (19.95 mV), but one point of the rising DC sweep at code 0 (V0P6 at 0.494 V) failed Newton, gmin and source stepping and ngspice's transient fallback, and signoff counts a run with an ngspice error as giving no value. The same case with the cells and benches of 6a8a7ed, before the presence clamp, ran through with the same 19.95 mV (`signoff sim` of build/crossings/passives.toml, 2026-12-25). The stall is the hysteresis bench's own weakness at the comparator's upward flip, the one design note 35 records at tt, 1.08 V and 70 °C, and the run stays listed as a miss.
+In the run below every row was met at every crossing but in one failed run. The hysteresis bench with ff MOS, wcs passives, 0 °C and 1.32 V voided its run, because the rising trip at code 8 from the DC sweep (524.225 mV) and from the slow transient differed by 1.66 mV against the 0.5 mV allowed, after 38 points of its sweeps had needed ngspice's transient fallback. In an earlier run of the same day, with the first, smaller presence clamp, that case passed, and the one with ff MOS, wcs passives, 70 °C and 1.32 V instead lost one point of a rising sweep to "Timestep too small"; with the cells of 6a8a7ed, before the clamp, that case ran through (`signoff sim` of build/crossings/passives.toml, 2026-12-25). Which crossing fails moves with small changes of the circuit. The weakness is the hysteresis bench's rising DC sweep at the comparator's upward flip, the one design note 35 records at tt, 1.08 V and 70 °C, and the run stays listed as a miss.
 
 <!-- crossings results begin -->
 
 ## Run
 
-The run started 2026-12-25 20:51 and ended 2026-12-25 21:22 (UTC), with `make crossings` (`python3 benches/crossings.py`). Each case below is one `signoff sim` call for one bench, at most 3 at a time with `-j 1`, and every figure is schematic.
+The run started 2026-12-25 22:41 and ended 2026-12-25 23:11 (UTC), with `make crossings` (`python3 benches/crossings.py`). Each case below is one `signoff sim` call for one bench, at most 3 at a time with `-j 1`, and every figure is schematic.
 
-The tree was at commit 6a8a7ed. `git status --short cells/` printed:
+The tree was at commit 2b4fad6. `git status --short cells/` printed:
 
 ```
- M cells/birail.spice
- M cells/birail_deglitch.spice
+(nothing)
 ```
 
 and `git diff --stat cells/`:
 
 ```
- cells/birail.spice          |  2 +-
- cells/birail_deglitch.spice | 29 +++++++++++++++++++++++++++--
- 2 files changed, 28 insertions(+), 3 deletions(-)
+(nothing)
 ```
 
 No file under cells/ changed between the first and the last case.
@@ -83,14 +80,14 @@ Stands for: deglitch and output (whole sequence).
 
 | case | errors | det_release_v | bod_assert_us | main_typical (≤ 0) | main_corners (≤ 0) | ngspice s |
 |---|---|---|---|---|---|---|
-| ss_70c_1v32 | 0 | 0.3198 | 16.77 | met | met | 70.61 |
-| ss_70c_1v08 | 0 | 0.3004 | 16.69 | met | met | 67.14 |
-| ff_0c_1v08 | 0 | 0.2581 | 10.57 | met | met | 69.44 |
-| ff_70c_1v08 | 0 | 0.2056 | 9.024 | met | met | 59.57 |
-| ss_bcs_0c_1v08 | 0 | 0.3582 | 10.26 | met | met | 77.21 |
-| ss_bcs_70c_1v08 | 0 | 0.3004 | 8.98 | met | met | 67.72 |
-| ff_wcs_0c_1v32 | 0 | 0.2718 | 20.03 | met | met | 84.55 |
-| ff_wcs_70c_1v32 | 0 | 0.2261 | 17.01 | met | met | 76.97 |
+| ss_70c_1v32 | 0 | 0.3198 | 16.77 | met | met | 84.56 |
+| ss_70c_1v08 | 0 | 0.3004 | 16.69 | met | met | 77.53 |
+| ff_0c_1v08 | 0 | 0.2581 | 10.57 | met | met | 81.53 |
+| ff_70c_1v08 | 0 | 0.2056 | 9.024 | met | met | 72.73 |
+| ss_bcs_0c_1v08 | 0 | 0.3582 | 10.26 | met | met | 93.5 |
+| ss_bcs_70c_1v08 | 0 | 0.3004 | 8.98 | met | met | 84.07 |
+| ff_wcs_0c_1v32 | 0 | 0.2718 | 20.03 | met | met | 84.54 |
+| ff_wcs_70c_1v32 | 0 | 0.2261 | 17.01 | met | met | 76.39 |
 
 ## hysteresis
 
@@ -98,14 +95,14 @@ Stands for: divider and comparator.
 
 | case | hyst0_mv | hyst8_mv | hyst15_mv | fall_mv | rise_mv | sweep_error_mv | hyst_mv | hysteresis (15 to 35 mV) | hysteresis_slow_hot (15 to 35 mV) | hysteresis_typical_low_supply_cold (15 to 35 mV) | hysteresis_typical_low_supply_hot (15 to 35 mV) | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_70c_1v32 | 26.45 | 28.35 | 29.85 | 497.9 | 526.2 | 0.2956 | 29.85 | met | met | met | met | 18.8 |
-| ss_70c_1v08 | 26.45 | 28.15 | 29.85 | 498.1 | 526.3 | 0.3804 | 29.85 | met | met | met | met | 18.34 |
-| ff_0c_1v08 | 19.75 | 21.35 | 22.25 | 501.9 | 523.2 | 0.4465 | 19.75 | met | met | met | met | 15.59 |
-| ff_70c_1v08 | 21.25 | 22.75 | 24.05 | 500.6 | 523.4 | 0.1748 | 21.25 | met | met | met | met | 17 |
-| ss_bcs_0c_1v08 | 23.25 | 24.55 | 26.25 | 499.9 | 524.4 | 0.3625 | 23.25 | met | met | met | met | 18.72 |
-| ss_bcs_70c_1v08 | 27.25 | 28.95 | 30.65 | 497.6 | 526.6 | 0.2129 | 30.65 | met | met | met | met | 16.66 |
-| ff_wcs_0c_1v32 | 19.25 | 20.65 | 21.65 | 501.9 | 522.5 | 0.2537 | 19.25 | met | met | met | met | 19.29 |
-| ff_wcs_70c_1v32 | 19.95 | 21.15 | 22.45 | 501.4 | 522.5 | 0.2309 | 19.95 | not measured | not measured | not measured | not measured | 15.27 |
+| ss_70c_1v32 | 26.45 | 28.35 | 29.85 | 497.9 | 526.2 | 0.2956 | 29.85 | met | met | met | met | 20.92 |
+| ss_70c_1v08 | 26.45 | 28.15 | 29.85 | 498.1 | 526.3 | 0.3804 | 29.85 | met | met | met | met | 16.63 |
+| ff_0c_1v08 | 19.75 | 20.65 | 22.85 | 501.9 | 522.5 | 0.4427 | 19.75 | met | met | met | met | 18.88 |
+| ff_70c_1v08 | 21.25 | 22.75 | 24.05 | 500.6 | 523.4 | 0.1749 | 21.25 | met | met | met | met | 18.65 |
+| ss_bcs_0c_1v08 | 23.25 | 24.55 | 26.25 | 499.9 | 524.4 | 0.3625 | 23.25 | met | met | met | met | 18.68 |
+| ss_bcs_70c_1v08 | 27.25 | 28.95 | 30.65 | 497.6 | 526.6 | 0.213 | 30.65 | met | met | met | met | 15.66 |
+| ff_wcs_0c_1v32 | 19.25 | 22.35 | 21.65 | 501.9 | 524.2 | 1.662 | none | not measured | not measured | not measured | not measured | 20.8 |
+| ff_wcs_70c_1v32 | 19.95 | 21.15 | 22.45 | 501.4 | 522.5 | 0.2312 | 19.95 | met | met | met | met | 18.12 |
 
 ## startup
 
@@ -113,14 +110,14 @@ Stands for: reference.
 
 | case | iref_na | iref_slow_na | settle_1us_pct | settle_100ms_pct | supply_na | overhead_na | settle_error_pct | startup (≤ 10 %) | reference_running (12 to 32 nA) | reference_running_100ms (12 to 32 nA) | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_70c_1v32 | 18.44 | 18.44 | 0.000108 | 5.42e-05 | 37.06 | 0.1815 | 0.000108 | met | met | met | 1.008 |
-| ss_70c_1v08 | 18.14 | 18.14 | 0.000221 | 0 | 36.5 | 0.2216 | 0.000221 | met | met | met | 1.19 |
-| ff_0c_1v08 | 21.56 | 21.56 | 0 | 9.28e-05 | 44.71 | 1.593 | 9.28e-05 | met | met | met | 1.157 |
-| ff_70c_1v08 | 28.79 | 28.79 | 0 | 3.47e-05 | 60.98 | 3.411 | 3.47e-05 | met | met | met | 1.127 |
-| ss_bcs_0c_1v08 | 21.22 | 21.22 | 0 | 4.71e-05 | 42.64 | 0.1922 | 4.71e-05 | met | met | met | 1.219 |
-| ss_bcs_70c_1v08 | 30.86 | 30.86 | 0 | 6.48e-05 | 62.08 | 0.3612 | 6.48e-05 | met | met | met | 1.113 |
-| ff_wcs_0c_1v32 | 12.92 | 12.92 | 0.000232 | 7.74e-05 | 27.37 | 1.519 | 0.000232 | met | met | met | 0.9648 |
-| ff_wcs_70c_1v32 | 17.43 | 17.43 | 0 | 5.74e-05 | 38.82 | 3.964 | 5.74e-05 | met | met | met | 1.087 |
+| ss_70c_1v32 | 18.44 | 18.44 | 0.000108 | 5.42e-05 | 37.06 | 0.1815 | 0.000108 | met | met | met | 1.216 |
+| ss_70c_1v08 | 18.14 | 18.14 | 0.000221 | 0 | 36.5 | 0.2216 | 0.000221 | met | met | met | 0.9578 |
+| ff_0c_1v08 | 21.56 | 21.56 | 0 | 9.28e-05 | 44.71 | 1.593 | 9.28e-05 | met | met | met | 0.9934 |
+| ff_70c_1v08 | 28.79 | 28.79 | 0 | 3.47e-05 | 60.98 | 3.411 | 3.47e-05 | met | met | met | 1.35 |
+| ss_bcs_0c_1v08 | 21.22 | 21.22 | 0 | 4.71e-05 | 42.64 | 0.1922 | 4.71e-05 | met | met | met | 1.168 |
+| ss_bcs_70c_1v08 | 30.86 | 30.86 | 0 | 6.48e-05 | 62.08 | 0.3612 | 6.48e-05 | met | met | met | 1.035 |
+| ff_wcs_0c_1v32 | 12.92 | 12.92 | 0.000232 | 7.74e-05 | 27.37 | 1.519 | 0.000232 | met | met | met | 1.109 |
+| ff_wcs_70c_1v32 | 17.43 | 17.43 | 0 | 5.74e-05 | 38.82 | 3.964 | 5.74e-05 | met | met | met | 1.04 |
 
 ## release
 
@@ -128,14 +125,14 @@ Stands for: detector, and the deglitch's presence clamp on V0P6 collapses.
 
 | case | det_early_ratio | det_delay_us | delay_us | collapse_assert_100ns_us | collapse_assert_1us_us | collapse_assert_4us_us | collapse_hold_us | release (≤ 200 µs) | release_stretch (≤ 50 µs) | collapse_assert_fall_100ns (≤ 2.1 µs) | collapse_assert_fall_1us (≤ 3 µs) | collapse_assert_fall_4us (≤ 6 µs) | collapse_hold (≥ 2 µs) | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_70c_1v32 | 5.28e-08 | -0.367 | 18.33 | 0.112 | 0.795 | 2.975 | 17.4 | met | met (stretch) | met | met | met | met | 68.12 |
-| ss_70c_1v08 | 7.47e-08 | -0.422 | 18.92 | 0.113 | 0.8 | 2.909 | 17.97 | met | met (stretch) | met | met | met | met | 58.5 |
-| ff_0c_1v08 | 2.76e-07 | -0.526 | 10.14 | 0.113 | 0.882 | 3.111 | 9.782 | met | met (stretch) | met | met | met | met | 69.97 |
-| ff_70c_1v08 | 4.24e-06 | -0.605 | 8.194 | 0.124 | 0.97 | 3.475 | 8.031 | met | met (stretch) | met | met | met | met | 60.93 |
-| ss_bcs_0c_1v08 | 1.29e-08 | -0.351 | 11.67 | 0.105 | 0.747 | 2.21 | 11.16 | met | met (stretch) | met | met | met | met | 87.22 |
-| ss_bcs_70c_1v08 | 7.48e-08 | -0.421 | 9.631 | 0.118 | 0.83 | 2.476 | 9.22 | met | met (stretch) | met | met | met | met | 81.85 |
-| ff_wcs_0c_1v32 | 2.38e-07 | -0.501 | 19.38 | 0.106 | 0.856 | 3.582 | 17.84 | met | met (stretch) | met | met | met | met | 67.82 |
-| ff_wcs_70c_1v32 | 3.11e-06 | -0.579 | 15.73 | 0.117 | 0.947 | 3.895 | 14.93 | met | met (stretch) | met | met | met | met | 59.83 |
+| ss_70c_1v32 | 5.28e-08 | -0.367 | 18.32 | 0.112 | 0.795 | 2.509 | 17.38 | met | met (stretch) | met | met | met | met | 62.51 |
+| ss_70c_1v08 | 7.47e-08 | -0.422 | 18.91 | 0.113 | 0.8 | 2.482 | 17.96 | met | met (stretch) | met | met | met | met | 54.86 |
+| ff_0c_1v08 | 2.76e-07 | -0.526 | 10.13 | 0.113 | 0.882 | 2.913 | 9.78 | met | met (stretch) | met | met | met | met | 61.71 |
+| ff_70c_1v08 | 4.24e-06 | -0.605 | 8.192 | 0.124 | 0.956 | 3.315 | 8.03 | met | met (stretch) | met | met | met | met | 58.17 |
+| ss_bcs_0c_1v08 | 1.29e-08 | -0.351 | 11.67 | 0.105 | 0.655 | 1.858 | 11.16 | met | met (stretch) | met | met | met | met | 68.04 |
+| ss_bcs_70c_1v08 | 7.48e-08 | -0.421 | 9.629 | 0.118 | 0.691 | 2.229 | 9.219 | met | met (stretch) | met | met | met | met | 64 |
+| ff_wcs_0c_1v32 | 2.38e-07 | -0.501 | 19.37 | 0.106 | 0.856 | 3.209 | 17.8 | met | met (stretch) | met | met | met | met | 71.68 |
+| ff_wcs_70c_1v32 | 3.11e-06 | -0.579 | 15.72 | 0.117 | 0.947 | 3.581 | 14.88 | met | met (stretch) | met | met | met | met | 62.93 |
 
 ## held_1ms
 
@@ -143,14 +140,14 @@ Stands for: detector (two mismatch samples).
 
 | case | resetn_max_ratio | det_max_ratio | nx_min_v | v0p6_hold_na | reset_held_1ms (≤ 0.1) | detector_held_1ms (≤ 0.1) | ngspice s |
 |---|---|---|---|---|---|---|---|
-| ss_70c_1v32 | 1.19e-07 to 1.28e-07 | 1.26e-07 to 1.48e-07 | 1.125 to 1.134 | 0.1141 to 0.1171 | met | met | 5.677 |
-| ss_70c_1v08 | 1.16e-07 to 1.3e-07 | 1.2e-07 to 1.48e-07 | 0.9136 to 0.9239 | 0.05393 to 0.05456 | met | met | 5.743 |
-| ff_0c_1v08 | 3.44e-07 to 3.66e-07 | 3.28e-07 to 4.38e-07 | 0.9279 to 0.9352 | 0.2135 to 0.2203 | met | met | 5.201 |
-| ff_70c_1v08 | 6.18e-06 to 6.24e-06 | 5.12e-06 to 6.39e-06 | 0.9255 to 0.9356 | 0.3451 to 0.3543 | met | met | 2.85 |
-| ss_bcs_0c_1v08 | 9.1e-09 to 1.01e-08 | 2.43e-08 to 2.65e-08 | 0.8963 to 0.9019 | 0.03015 to 0.03046 | met | met | 9.071 |
-| ss_bcs_70c_1v08 | 1.21e-07 to 1.29e-07 | 1.25e-07 to 1.46e-07 | 0.9136 to 0.9239 | 0.05689 to 0.05748 | met | met | 5.311 |
-| ff_wcs_0c_1v32 | 3.34e-07 to 3.61e-07 | 3.2e-07 to 4.33e-07 | 1.134 to 1.139 | 0.5602 to 0.5858 | met | met | 5.486 |
-| ff_wcs_70c_1v32 | 6.13e-06 to 6.54e-06 | 5.08e-06 to 6.7e-06 | 1.14 to 1.149 | 0.9061 to 0.9447 | met | met | 2.893 |
+| ss_70c_1v32 | 1.19e-07 to 1.27e-07 | 1.25e-07 to 1.45e-07 | 1.125 to 1.134 | 0.1159 to 0.1189 | met | met | 8.329 |
+| ss_70c_1v08 | 1.15e-07 to 1.29e-07 | 1.19e-07 to 1.46e-07 | 0.9136 to 0.9239 | 0.05466 to 0.0553 | met | met | 7.448 |
+| ff_0c_1v08 | 3.41e-07 to 3.43e-07 | 3.26e-07 to 4.11e-07 | 0.9279 to 0.9352 | 0.2192 to 0.2261 | met | met | 5.821 |
+| ff_70c_1v08 | 6.45e-06 to 6.55e-06 | 5.46e-06 to 6.61e-06 | 0.9255 to 0.9356 | 0.3559 to 0.3652 | met | met | 3.085 |
+| ss_bcs_0c_1v08 | 9.03e-09 to 9.71e-09 | 2.41e-08 to 2.55e-08 | 0.8963 to 0.9019 | 0.03053 to 0.03084 | met | met | 9.714 |
+| ss_bcs_70c_1v08 | 1.21e-07 to 1.3e-07 | 1.25e-07 to 1.48e-07 | 0.9136 to 0.9239 | 0.05762 to 0.05822 | met | met | 6.836 |
+| ff_wcs_0c_1v32 | 3.57e-07 to 3.65e-07 | 3.43e-07 to 4.38e-07 | 1.134 to 1.139 | 0.5728 to 0.5985 | met | met | 6.708 |
+| ff_wcs_70c_1v32 | 6.18e-06 to 6.31e-06 | 5.25e-06 to 6.33e-06 | 1.14 to 1.149 | 0.9299 to 0.9687 | met | met | 3.29 |
 
 ## rejection
 
@@ -158,14 +155,14 @@ Stands for: deglitch filter and comparator pre-filter against V0P6 ripple.
 
 | case | trip_mv | ripple_mv | dip_mv | width_ns | resetn_min_ratio | assert_us | rejection_ripple (≥ 0.9) | rejection_assert (≤ 30 µs) | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_70c_1v32 | 497.9 | 49.98 | -10 | 200 | 0.9995 | 16.22 | met | met | 374.4 |
-| ss_70c_1v08 | 498.1 | 49.98 | -10 | 200 | 0.9992 | 16.04 | met | met | 422.2 |
-| ff_0c_1v08 | 501.9 | 49.98 | -10 | 200 | 0.9995 | 9.923 | met | met | 424.9 |
-| ff_70c_1v08 | 500.6 | 49.98 | -10 | 200 | 0.9994 | 8.321 | met | met | 411.5 |
-| ss_bcs_0c_1v08 | 499.9 | 49.98 | -10 | 200 | 0.9992 | 9.737 | met | met | 415 |
-| ss_bcs_70c_1v08 | 497.6 | 49.98 | -10 | 200 | 0.9992 | 8.438 | met | met | 416.5 |
-| ff_wcs_0c_1v32 | 501.9 | 49.98 | -10 | 200 | 0.9997 | 19.12 | met | met | 349.1 |
-| ff_wcs_70c_1v32 | 501.4 | 49.98 | -10 | 200 | 0.9996 | 16.12 | met | met | 340.9 |
+| ss_70c_1v32 | 497.9 | 49.98 | -10 | 200 | 0.9995 | 16.22 | met | met | 388.2 |
+| ss_70c_1v08 | 498.1 | 49.98 | -10 | 200 | 0.9992 | 16.04 | met | met | 425.3 |
+| ff_0c_1v08 | 501.6 | 49.98 | -10 | 200 | 0.9995 | 9.922 | met | met | 429.4 |
+| ff_70c_1v08 | 500.6 | 49.98 | -10 | 200 | 0.9994 | 8.321 | met | met | 460.4 |
+| ss_bcs_0c_1v08 | 499.9 | 49.98 | -10 | 200 | 0.9992 | 9.737 | met | met | 473 |
+| ss_bcs_70c_1v08 | 497.6 | 49.98 | -10 | 200 | 0.9992 | 8.438 | met | met | 474.2 |
+| ff_wcs_0c_1v32 | 501.9 | 49.98 | -10 | 200 | 0.9997 | 19.12 | met | met | 335.6 |
+| ff_wcs_70c_1v32 | 501.4 | 49.98 | -10 | 200 | 0.9996 | 16.12 | met | met | 315.9 |
 
 ## presence
 
@@ -173,32 +170,30 @@ Stands for: deglitch presence clamp (20 mismatch samples), reference as a schema
 
 | case | presence_v | presence_level (0.1 to 0.44 V) | presence_level_mismatch (0.1 to 0.44 V) | ngspice s |
 |---|---|---|---|---|
-| ss_70c_1v32 | 0.2765 to 0.2955 | met | met | 4.656 |
-| ss_70c_1v08 | 0.2765 to 0.2955 | met | met | 4.575 |
-| ff_0c_1v08 | 0.2275 to 0.2475 | met | met | 4.882 |
-| ff_70c_1v08 | 0.1545 to 0.1735 | met | met | 4.986 |
-| ss_bcs_0c_1v08 | 0.3635 to 0.3815 | met | met | 4.766 |
-| ss_bcs_70c_1v08 | 0.2975 to 0.3155 | met | met | 4.73 |
-| ff_wcs_0c_1v32 | 0.2095 to 0.2305 | met | met | 4.339 |
-| ff_wcs_70c_1v32 | 0.1355 to 0.1535 | met | met | 4.438 |
+| ss_70c_1v32 | 0.2675 to 0.2875 | met | met | 4.698 |
+| ss_70c_1v08 | 0.2675 to 0.2875 | met | met | 5.169 |
+| ff_0c_1v08 | 0.2125 to 0.2325 | met | met | 5.372 |
+| ff_70c_1v08 | 0.1395 to 0.1575 | met | met | 4.949 |
+| ss_bcs_0c_1v08 | 0.3545 to 0.3745 | met | met | 4.633 |
+| ss_bcs_70c_1v08 | 0.2885 to 0.3075 | met | met | 5.419 |
+| ff_wcs_0c_1v32 | 0.1935 to 0.2135 | met | met | 4.685 |
+| ff_wcs_70c_1v32 | 0.1189 to 0.1365 | met | met | 4.775 |
 
 ## Misses and failed runs
 
 Each line below is quoted from what `signoff sim` printed for the case.
 
-- ff_wcs_70c_1v32 (ff MOS, wcs passives, 70 °C, 1.32 V), hysteresis (signoff exit 1, failed run):
-  `row hysteresis, not measured: 1 of 1 runs gave no value: at ff_wcs temp=70.0 vdd=1.32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ff_wcs_70c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_70.0_vdd_1.32/run.log`
-  `row hysteresis_slow_hot, not measured: 1 of 1 runs gave no value: at ff_wcs temp=70.0 vdd=1.32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ff_wcs_70c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_70.0_vdd_1.32/run.log`
-  `row hysteresis_typical_low_supply_cold, not measured: 1 of 1 runs gave no value: at ff_wcs temp=70.0 vdd=1.32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ff_wcs_70c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_70.0_vdd_1.32/run.log`
-  `row hysteresis_typical_low_supply_hot, not measured: 1 of 1 runs gave no value: at ff_wcs temp=70.0 vdd=1.32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ff_wcs_70c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_70.0_vdd_1.32/run.log`
+- ff_wcs_0c_1v32 (ff MOS, wcs passives, 0 °C, 1.32 V), hysteresis (signoff exit 1, failed run):
+  `row hysteresis, not measured: 1 of 1 runs gave no value: at ff_wcs temp=0.0 vdd=1.32, no line 'hyst_mv = number' was printed (only: start0f, fall0, start0r, rise0, hyst0_mv, start15f, fall15, start15r and 12 more); see build/crossings/ff_wcs_0c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_0.0_vdd_1.32/run.log`
+  `row hysteresis_slow_hot, not measured: 1 of 1 runs gave no value: at ff_wcs temp=0.0 vdd=1.32, no line 'hyst_mv = number' was printed (only: start0f, fall0, start0r, rise0, hyst0_mv, start15f, fall15, start15r and 12 more); see build/crossings/ff_wcs_0c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_0.0_vdd_1.32/run.log`
+  `row hysteresis_typical_low_supply_cold, not measured: 1 of 1 runs gave no value: at ff_wcs temp=0.0 vdd=1.32, no line 'hyst_mv = number' was printed (only: start0f, fall0, start0r, rise0, hyst0_mv, start15f, fall15, start15r and 12 more); see build/crossings/ff_wcs_0c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_0.0_vdd_1.32/run.log`
+  `row hysteresis_typical_low_supply_hot, not measured: 1 of 1 runs gave no value: at ff_wcs temp=0.0 vdd=1.32, no line 'hyst_mv = number' was printed (only: start0f, fall0, start0r, rise0, hyst0_mv, start15f, fall15, start15r and 12 more); see build/crossings/ff_wcs_0c_1v32/hysteresis/spec/hysteresis/ff_wcs_temp_0.0_vdd_1.32/run.log`
+  Log: `Warning: singular matrix:  check node v0p6`
   Log: `Warning: singular matrix:  check node n.xdut.xdiv.xr120.nr1#i1`
   Log: `Warning: Dynamic gmin stepping failed`
   Log: `Warning: True gmin stepping failed`
   Log: `Warning: source stepping failed`
-  Log: `Warning: singular matrix:  check node xdut.xdet.inb`
-  Log: `Warning: singular matrix:  check node xdut.ready`
-  Log: `Warning: singular matrix:  check node v0p6`
-  Log: `Error: Transient op failed, timestep too small`
+  Log: `void: the DC sweep and the slow transient disagree by more than 0.5 mV`
 
 ## Every printed value
 
@@ -206,24 +201,24 @@ Each run's measures as ngspice printed them (crossing times in seconds), beside 
 
 chain:
 
-- ss_70c_1v32: t_on = 0.000606, held_resetn = 1.12e-07, held_det = 1.58e-07, held_bod = 1.54e-07, t_det = 0.00232, t_rel = 0.002554, t_settled = 0.002594, up_min = 1, t_assert = 0.003017, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.56e-05 to 1.57e-05, back_drop = 1, off_max = 3.86e-08
-- ss_70c_1v08: t_on = 0.000741, held_resetn = 1.1e-07, held_det = 1.54e-07, held_bod = 1.51e-07, t_det = 0.002301, t_rel = 0.002555, t_settled = 0.002594, up_min = 1, t_assert = 0.003017, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.41e-05 to 1.42e-05, back_drop = 1, off_max = 4.72e-08
-- ff_0c_1v08: t_on = 0.000741, held_resetn = 2.77e-07, held_det = 4.71e-07, held_bod = 4.67e-07, t_det = 0.002258, t_rel = 0.002541, t_settled = 0.002653, up_min = 1, t_assert = 0.003011, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 9.37e-06 to 9.43e-06, back_drop = 1, off_max = 1.6e-07
+- ss_70c_1v32: t_on = 0.000606, held_resetn = 1.11e-07, held_det = 1.58e-07, held_bod = 1.54e-07, t_det = 0.00232, t_rel = 0.002554, t_settled = 0.002594, up_min = 1, t_assert = 0.003017, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.56e-05 to 1.57e-05, back_drop = 1, off_max = 3.86e-08
+- ss_70c_1v08: t_on = 0.000741, held_resetn = 1.1e-07, held_det = 1.54e-07, held_bod = 1.5e-07, t_det = 0.0023, t_rel = 0.002555, t_settled = 0.002594, up_min = 1, t_assert = 0.003017, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.41e-05 to 1.42e-05, back_drop = 1, off_max = 4.72e-08
+- ff_0c_1v08: t_on = 0.000741, held_resetn = 2.77e-07, held_det = 4.7e-07, held_bod = 4.66e-07, t_det = 0.002258, t_rel = 0.002541, t_settled = 0.002653, up_min = 1, t_assert = 0.003011, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 9.32e-06 to 9.46e-06, back_drop = 1, off_max = 1.6e-07
 - ff_70c_1v08: t_on = 0.000741, held_resetn = 5.24e-06, held_det = 7.3e-06, held_bod = 7.29e-06, t_det = 0.002206, t_rel = 0.002538, t_settled = 0.002653, up_min = 1, t_assert = 0.003009, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.47e-05 to 1.48e-05, back_drop = 1, off_max = 2.9e-06
-- ss_bcs_0c_1v08: t_on = 0.000741, held_resetn = 9.5e-09, held_det = 2.83e-08, held_bod = 2.49e-08, t_det = 0.002358, t_rel = 0.002545, t_settled = 0.002594, up_min = 1, t_assert = 0.00301, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.45e-05 to 1.45e-05, back_drop = 1, off_max = 2.1e-09
-- ss_bcs_70c_1v08: t_on = 0.000741, held_resetn = 1.1e-07, held_det = 1.54e-07, held_bod = 1.5e-07, t_det = 0.0023, t_rel = 0.002544, t_settled = 0.002594, up_min = 1, t_assert = 0.003009, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.42e-05 to 1.42e-05, back_drop = 1, off_max = 4.72e-08
-- ff_wcs_0c_1v32: t_on = 0.000606, held_resetn = 2.78e-07, held_det = 4.72e-07, held_bod = 4.68e-07, t_det = 0.002272, t_rel = 0.002552, t_settled = 0.002653, up_min = 1, t_assert = 0.00302, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.05e-05 to 1.06e-05, back_drop = 1, off_max = 1.55e-07
+- ss_bcs_0c_1v08: t_on = 0.000741, held_resetn = 9.48e-09, held_det = 2.82e-08, held_bod = 2.49e-08, t_det = 0.002358, t_rel = 0.002545, t_settled = 0.002594, up_min = 1, t_assert = 0.00301, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.45e-05 to 1.45e-05, back_drop = 1, off_max = 2.1e-09
+- ss_bcs_70c_1v08: t_on = 0.000741, held_resetn = 1.1e-07, held_det = 1.54e-07, held_bod = 1.5e-07, t_det = 0.002301, t_rel = 0.002544, t_settled = 0.002594, up_min = 1, t_assert = 0.003009, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.42e-05 to 1.42e-05, back_drop = 1, off_max = 4.72e-08
+- ff_wcs_0c_1v32: t_on = 0.000606, held_resetn = 2.78e-07, held_det = 4.73e-07, held_bod = 4.68e-07, t_det = 0.002272, t_rel = 0.002552, t_settled = 0.002653, up_min = 1, t_assert = 0.00302, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.06e-05 to 1.06e-05, back_drop = 1, off_max = 1.55e-07
 - ff_wcs_70c_1v32: t_on = 0.000606, held_resetn = 5.22e-06, held_det = 7.28e-06, held_bod = 7.27e-06, t_det = 0.002226, t_rel = 0.002546, t_settled = 0.002653, up_min = 1, t_assert = 0.003017, back_dip = 1, t_back = 0.003401 to 0.00401, drop_max = 1.57e-05 to 1.58e-05, back_drop = 1, off_max = 2.34e-06
 
 hysteresis:
 
 - ss_70c_1v32: start0f = 1.32, fall0 = 0.4681, start0r = 2.15e-07, rise0 = 0.4946, start15f = 1.32, fall15 = 0.5276, start15r = 2.15e-07, rise15 = 0.5575, start8f = 1.32, fall8 = 0.4979, start8r = 2.15e-07, rise8 = 0.5262, fall_tran = 0.4977, rise_tran = 0.5265
 - ss_70c_1v08: start0f = 1.08, fall0 = 0.4681, start0r = 1.34e-07, rise0 = 0.4946, start15f = 1.08, fall15 = 0.5276, start15r = 1.34e-07, rise15 = 0.5575, start8f = 1.08, fall8 = 0.4981, start8r = 1.34e-07, rise8 = 0.5263, fall_tran = 0.4977, rise_tran = 0.5265
-- ff_0c_1v08: start0f = 1.08, fall0 = 0.4714, start0r = 4.19e-07, rise0 = 0.4911, start15f = 1.08, fall15 = 0.5314, start15r = 4.19e-07, rise15 = 0.5536, start8f = 1.08, fall8 = 0.5019, start8r = 4.19e-07, rise8 = 0.5232, fall_tran = 0.5014, rise_tran = 0.5228
+- ff_0c_1v08: start0f = 1.08, fall0 = 0.4714, start0r = 4.19e-07, rise0 = 0.4911, start15f = 1.08, fall15 = 0.5314, start15r = 4.19e-07, rise15 = 0.5542, start8f = 1.08, fall8 = 0.5019, start8r = 4.19e-07, rise8 = 0.5225, fall_tran = 0.5014, rise_tran = 0.5228
 - ff_70c_1v08: start0f = 1.08, fall0 = 0.4706, start0r = 1.71e-06, rise0 = 0.4919, start15f = 1.08, fall15 = 0.5304, start15r = 1.71e-06, rise15 = 0.5544, start8f = 1.08, fall8 = 0.5006, start8r = 1.71e-06, rise8 = 0.5234, fall_tran = 0.5006, rise_tran = 0.5235
 - ss_bcs_0c_1v08: start0f = 1.08, fall0 = 0.4696, start0r = 4.67e-08, rise0 = 0.4929, start15f = 1.08, fall15 = 0.5294, start15r = 4.67e-08, rise15 = 0.5556, start8f = 1.08, fall8 = 0.4999, start8r = 4.67e-08, rise8 = 0.5244, fall_tran = 0.4995, rise_tran = 0.5247
 - ss_bcs_70c_1v08: start0f = 1.08, fall0 = 0.4676, start0r = 1.34e-07, rise0 = 0.4949, start15f = 1.08, fall15 = 0.5271, start15r = 1.34e-07, rise15 = 0.5578, start8f = 1.08, fall8 = 0.4976, start8r = 1.34e-07, rise8 = 0.5266, fall_tran = 0.4974, rise_tran = 0.5268
-- ff_wcs_0c_1v32: start0f = 1.32, fall0 = 0.4716, start0r = 8.65e-07, rise0 = 0.4909, start15f = 1.32, fall15 = 0.5316, start15r = 8.65e-07, rise15 = 0.5533, start8f = 1.32, fall8 = 0.5019, start8r = 8.65e-07, rise8 = 0.5225, fall_tran = 0.5016, rise_tran = 0.5226
+- ff_wcs_0c_1v32: start0f = 1.32, fall0 = 0.4716, start0r = 8.65e-07, rise0 = 0.4909, start15f = 1.32, fall15 = 0.5316, start15r = 8.65e-07, rise15 = 0.5533, start8f = 1.32, fall8 = 0.5019, start8r = 8.65e-07, rise8 = 0.5242, fall_tran = 0.5016, rise_tran = 0.5226
 - ff_wcs_70c_1v32: start0f = 1.32, fall0 = 0.4711, start0r = 2.48e-06, rise0 = 0.4911, start15f = 1.32, fall15 = 0.5311, start15r = 2.48e-06, rise15 = 0.5536, start8f = 1.32, fall8 = 0.5014, start8r = 2.48e-06, rise8 = 0.5225, fall_tran = 0.5012, rise_tran = 0.5228
 
 startup:
@@ -244,26 +239,26 @@ release:
 - ff_0c_1v08: det_early = 2.98e-07, t_settled = 0.002001, t_rel = 0.002011, t_det = 0.002001, r_start = 1.08, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002393, t_back = 0.002252 to 0.002396, t_high = 0.002262 to 0.002406
 - ff_70c_1v08: det_early = 4.58e-06, t_settled = 0.002001, t_rel = 0.002009, t_det = 0.002, r_start = 1.08, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002393, t_back = 0.002252 to 0.002396, t_high = 0.00226 to 0.002404
 - ss_bcs_0c_1v08: det_early = 1.4e-08, t_settled = 0.002001, t_rel = 0.002013, t_det = 0.002001, r_start = 1.08, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002392, t_back = 0.002252 to 0.002396, t_high = 0.002263 to 0.002407
-- ss_bcs_70c_1v08: det_early = 8.07e-08, t_settled = 0.002001, t_rel = 0.002011, t_det = 0.002001, r_start = 1.08, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002393, t_back = 0.002252 to 0.002396, t_high = 0.002261 to 0.002405
-- ff_wcs_0c_1v32: det_early = 3.15e-07, t_settled = 0.002001, t_rel = 0.00202, t_det = 0.002001, r_start = 1.32, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002394, t_back = 0.002252 to 0.002396, t_high = 0.00227 to 0.002415
+- ss_bcs_70c_1v08: det_early = 8.08e-08, t_settled = 0.002001, t_rel = 0.002011, t_det = 0.002001, r_start = 1.08, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002392, t_back = 0.002252 to 0.002396, t_high = 0.002261 to 0.002405
+- ff_wcs_0c_1v32: det_early = 3.15e-07, t_settled = 0.002001, t_rel = 0.00202, t_det = 0.002001, r_start = 1.32, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002393, t_back = 0.002252 to 0.002396, t_high = 0.00227 to 0.002415
 - ff_wcs_70c_1v32: det_early = 4.1e-06, t_settled = 0.002001, t_rel = 0.002017, t_det = 0.002, r_start = 1.32, t_leave = 0.00225 to 0.00239, t_assert = 0.00225 to 0.002394, t_back = 0.002252 to 0.002396, t_high = 0.002267 to 0.002412
 
 held_1ms:
 
-- ss_70c_1v32: t_on = 0.000606, v0p6_hold = 1.14e-07 to 1.17e-07
-- ss_70c_1v08: t_on = 0.000741, v0p6_hold = 5.39e-08 to 5.46e-08
-- ff_0c_1v08: t_on = 0.000741, v0p6_hold = 2.14e-07 to 2.2e-07
-- ff_70c_1v08: t_on = 0.000741, v0p6_hold = 3.45e-07 to 3.54e-07
-- ss_bcs_0c_1v08: t_on = 0.000741, v0p6_hold = 3.02e-08 to 3.05e-08
-- ss_bcs_70c_1v08: t_on = 0.000741 to 0.000741, v0p6_hold = 5.69e-08 to 5.75e-08
-- ff_wcs_0c_1v32: t_on = 0.000606, v0p6_hold = 5.6e-07 to 5.86e-07
-- ff_wcs_70c_1v32: t_on = 0.000606, v0p6_hold = 9.06e-07 to 9.45e-07
+- ss_70c_1v32: t_on = 0.000606, v0p6_hold = 1.16e-07 to 1.19e-07
+- ss_70c_1v08: t_on = 0.000741, v0p6_hold = 5.47e-08 to 5.53e-08
+- ff_0c_1v08: t_on = 0.000741, v0p6_hold = 2.19e-07 to 2.26e-07
+- ff_70c_1v08: t_on = 0.000741, v0p6_hold = 3.56e-07 to 3.65e-07
+- ss_bcs_0c_1v08: t_on = 0.000741, v0p6_hold = 3.05e-08 to 3.08e-08
+- ss_bcs_70c_1v08: t_on = 0.000741 to 0.000741, v0p6_hold = 5.76e-08 to 5.82e-08
+- ff_wcs_0c_1v32: t_on = 0.000606, v0p6_hold = 5.73e-07 to 5.98e-07
+- ff_wcs_70c_1v32: t_on = 0.000606, v0p6_hold = 9.3e-07 to 9.69e-07
 
 rejection:
 
 - ss_70c_1v32: first = 1.32, trip = 0.4979, ratio_min = 0.9995, t_assert = 0.000216, v1_pp = 0.09996, v0_min = 0.4879, v0_max = 0.5579, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
 - ss_70c_1v08: first = 1.08, trip = 0.4981, ratio_min = 0.9992, t_assert = 0.000216, v1_pp = 0.09996, v0_min = 0.4881, v0_max = 0.5581, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
-- ff_0c_1v08: first = 1.08, trip = 0.5019, ratio_min = 0.9995, t_assert = 0.00021, v1_pp = 0.09996, v0_min = 0.4919, v0_max = 0.5619, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
+- ff_0c_1v08: first = 1.08, trip = 0.5016, ratio_min = 0.9995, t_assert = 0.00021, v1_pp = 0.09996, v0_min = 0.4916, v0_max = 0.5616, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
 - ff_70c_1v08: first = 1.08, trip = 0.5006, ratio_min = 0.9994, t_assert = 0.000208, v1_pp = 0.09996, v0_min = 0.4906, v0_max = 0.5606, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
 - ss_bcs_0c_1v08: first = 1.08, trip = 0.4999, ratio_min = 0.9992, t_assert = 0.00021, v1_pp = 0.09996, v0_min = 0.4899, v0_max = 0.5599, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
 - ss_bcs_70c_1v08: first = 1.08, trip = 0.4976, ratio_min = 0.9992, t_assert = 0.000208, v1_pp = 0.09996, v0_min = 0.4876, v0_max = 0.5576, t_down = 0.00017, t_up = 0.00017, t_upper = 0.00017, t_lower = 0.00017, above_mv = 60, edge_ns = 0.8
@@ -272,14 +267,14 @@ rejection:
 
 presence:
 
-- ss_70c_1v32: ready_min = 1, lost_rise_v = 0.2765 to 0.2955, errors = 0
-- ss_70c_1v08: ready_min = 1, lost_rise_v = 0.2765 to 0.2955, errors = 0
-- ff_0c_1v08: ready_min = 1, lost_rise_v = 0.2275 to 0.2475, errors = 0
-- ff_70c_1v08: ready_min = 1 to 1, lost_rise_v = 0.1545 to 0.1735, errors = 0
-- ss_bcs_0c_1v08: ready_min = 1, lost_rise_v = 0.3635 to 0.3815, errors = 0
-- ss_bcs_70c_1v08: ready_min = 1, lost_rise_v = 0.2975 to 0.3155, errors = 0
-- ff_wcs_0c_1v32: ready_min = 1, lost_rise_v = 0.2095 to 0.2305, errors = 0
-- ff_wcs_70c_1v32: ready_min = 1, lost_rise_v = 0.1355 to 0.1535, errors = 0
+- ss_70c_1v32: ready_min = 1, lost_rise_v = 0.2675 to 0.2875, errors = 0
+- ss_70c_1v08: ready_min = 1, lost_rise_v = 0.2675 to 0.2875, errors = 0
+- ff_0c_1v08: ready_min = 1, lost_rise_v = 0.2125 to 0.2325, errors = 0
+- ff_70c_1v08: ready_min = 1 to 1, lost_rise_v = 0.1395 to 0.1575, errors = 0
+- ss_bcs_0c_1v08: ready_min = 1, lost_rise_v = 0.3545 to 0.3745, errors = 0
+- ss_bcs_70c_1v08: ready_min = 1, lost_rise_v = 0.2885 to 0.3075, errors = 0
+- ff_wcs_0c_1v32: ready_min = 1, lost_rise_v = 0.1935 to 0.2135, errors = 0
+- ff_wcs_70c_1v32: ready_min = 1, lost_rise_v = 0.1189 to 0.1365, errors = 0
 
 <!-- crossings results end -->
 

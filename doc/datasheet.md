@@ -65,37 +65,43 @@ The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs
 
 Every figure below is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of its run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs rhigh and cmim) and fast (ff, 1.32 V, 70 °C, bcs passives, V0P6 at 0.66 V). Conditions not named are the benches' own: V1P2 and V0P6 through 10 Ω into 2.3 nF and 2 nF, VREF through 50 kΩ, TRIM tied through 1 kΩ to code 8, and RESETN loaded by 200 fF and one inverter on V0P6.
 
-The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit bd5a1fd, 2026-12-25, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
+The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 2b4fad6, 2026-12-25, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
 
 | parameter | conditions | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
 | power-up, release, brown-out and dropouts | chain bench, failed checks | 0 | 0 | 0 | 0 | blocks extracted | CI |
 | the same on the drawn macro | chain bench, failed checks | 0 | 0 | 0 | 0 | whole macro | CI |
-| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.5e-7 | 9.5e-9 | 6.6e-6 | blocks extracted | CI |
+| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.4e-7 | 9.8e-9 | 5.9e-6 | blocks extracted | CI |
 | reset held, RESETN / V1P2 | the same, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.5e-9 | 5.2e-6 | blocks extracted | CI |
-| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.7e-7 | 1.2e-7 | 1.1e-5 | blocks extracted | CI |
+| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.6e-7 | 1.2e-7 | 1.1e-5 | blocks extracted | CI |
 | detector held, DET_OK / V1P2 | detector alone with its load, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.2e-7 | 1.2e-7 | 8.7e-6 | block | CI |
 | release delay | V0P6 at 0.594 V to RESETN at V1P2 / 2, V0P6 0 to 0.6 V in 1 µs | ≤ 200 µs (stretch 50 µs) | 15.4 µs | 23.6 µs | 8.1 µs | blocks extracted | CI |
-| release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.5 µs | 18.7 µs | 2.7 µs | blocks extracted | CI |
+| release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.5 µs | 18.6 µs | 2.7 µs | blocks extracted | CI |
 | trimmed falling trip | 40 mismatch samples a corner, each trimmed at 1.2 V and 27 °C, then at 1.08 and 1.32 V and 0 and 70 °C | 488 to 512 mV | 497.2 to 502.8 mV | 496.8 to 502.8 mV | 497.8 to 502.8 mV | blocks extracted | CI |
 | trimmed falling trip on the tester | the same dies at 1.2 V and 27 °C | 488 to 512 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | blocks extracted | make trim |
 | untrimmed falling trip | code 8, as the trimmed trip | 475 to 525 mV (stretch) | 492.8 to 506.8 mV | 490.8 to 506.2 mV | 494.2 to 507.2 mV | blocks extracted | CI |
 | falling trip at codes 0 and 15 | nominal | | 470.1, 530.1 mV | 469.9, 529.9 mV | 470.4, 530.4 mV | blocks extracted | CI (model bench) |
 | trim step | code 8 to 9 | | 4.03 mV | 4.03 mV | 4.03 mV | model | CI (model bench) |
 | model agreement | model against transistors, worst of codes 0, 8 and 15 | ≤ 3 mV | 0.17 mV | 0.32 mV | 0.13 mV | model, blocks extracted | CI |
-| trip noise, rms | code 8, 1 Hz to 10 MHz through the deglitch filter | | 0.066 mV | 0.062 mV | 0.074 mV | model (estimate from .noise) | CI (model bench) |
+| trip noise, rms | code 8, 1 Hz to 10 MHz through the deglitch filter | | 0.065 mV | 0.062 mV | 0.074 mV | model (estimate from .noise) | CI (model bench) |
 | hysteresis at V0P6 | codes 0, 8 and 15, the one farthest from 25 mV | 15 to 35 mV | 22.25 mV | 22.85 mV | 21.55 mV | blocks extracted | CI |
 | hysteresis at V0P6 | ss, wcs passives, 1.08 V, 70 °C | 15 to 35 mV | | 29.85 mV | | blocks extracted | CI |
 | hysteresis at V0P6 | tt, 1.08 V, 0 °C | 15 to 35 mV | 20.65 mV | | | blocks extracted | CI |
-| hysteresis at V0P6 | tt, 1.08 V, 70 °C | 15 to 35 mV | no figure (signoff/pending) | | | blocks extracted | CI |
+| hysteresis at V0P6 | tt, 1.08 V, 70 °C | 15 to 35 mV | 26.95 mV | | | blocks extracted | CI |
 | comparator hysteresis at V0P6 | comparator alone, fed from the divider at code 8 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV | block | CI |
 | comparator input hysteresis | comparator alone at INP, at the corner's temperature | | 18.3 mV | 18.9 mV | 17.7 mV | model (block runs) | CI (model bench) |
 | divider ratio error | worst \|r(code) − (133 − code)/160\| over the 16 codes | ≤ 2e-4 | 6.2e-6 | 1.8e-7 | 6.2e-5 | block | CI |
 | rejection, least RESETN / V1P2 | 50 µs of 1 MHz dips to 10 mV below the trip from 60 mV above, 1 ns edges, 200 ns wide, and 50 mV at 10 MHz on V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 | blocks extracted | CI |
-| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.8 µs | 19.65 µs | 8.8 µs | blocks extracted | CI |
-| deglitch delay | deglitch alone, IN falling to BOD_OK falling, both at V1P2 / 2 | 1 to 25 µs | 9.9 µs | 14.7 µs | 6.2 µs | block | CI |
+| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.8 µs | 19.74 µs | 8.8 µs | blocks extracted | CI |
+| collapse assert, 0.1 µs fall | V1P2 up, V0P6 to 0 V in 0.1 µs, 1 µs at 0, back in 1 µs; V0P6 leaving 0.99 · V0P6 to RESETN below 0.1 · V1P2 | ≤ 2.1 µs | 0.162 µs | 0.145 µs | 0.173 µs | blocks extracted | CI |
+| collapse assert, 1 µs fall | the same with a 1 µs fall | ≤ 3 µs | 1.00 µs | 0.94 µs | 1.12 µs | blocks extracted | CI |
+| collapse assert, 4 µs fall | the same with a 4 µs fall | ≤ 6 µs | 2.94 µs | 2.55 µs | 3.50 µs | blocks extracted | CI |
+| collapse hold | V0P6 back at 0.99 · V0P6 to RESETN above 0.9 · V1P2, least of the three collapses | ≥ 2 µs | 14.7 µs | 22.0 µs | 8.0 µs | blocks extracted | CI |
+| presence level | deglitch alone, V0P6 falling at which LOST crosses V1P2 / 2 | 0.10 to 0.44 V | 0.250 V | 0.348 V | 0.149 V | block | CI |
+| presence level with mismatch | 20 mismatch samples | 0.10 to 0.44 V | | 0.342 to 0.356 V | 0.143 to 0.156 V | block | CI |
+| deglitch delay | deglitch alone, IN falling to BOD_OK falling, both at V1P2 / 2 | 1 to 25 µs | 10.0 µs | 14.7 µs | 6.2 µs | block | CI |
 | RESETN edges | 20 to 80 %, 200 fF and one inverter on V0P6 | ≤ 2.5 ns | 0.50 ns | 0.75 ns | 0.36 ns | block | CI |
-| quiescent current | both rails, reset released | ≤ 0.4 µA | 0.170 µA | | | blocks extracted | CI |
+| quiescent current | both rails, reset released | ≤ 0.4 µA | 0.189 µA | | | blocks extracted | CI |
 | reference current, settled | after 1 µs and 100 ms V1P2 ramps | 12 to 32 nA | 18.6 nA | 12.6 nA | 29.8 nA | blocks extracted | CI |
 | reference start-up | current 100 µs after each ramp against settled | ≤ 10 % | 0.00011 % | 0.00016 % | 0.00007 % | blocks extracted | CI |
 | reference start-up, alone | the same, reference extracted with its comparator load | ≤ 10 % | 0.00016 % | 0.0013 % | 0.00003 % | block | CI |
@@ -103,7 +109,7 @@ The source column says what was simulated. "Blocks extracted" is the macro with 
 | plain power-up, RESETN / V1P2 | V1P2 up in 1 ms, V0P6 0 to 0.6 V in 100 µs, 0.4 ms after V0P6 arrives | ≥ 0.9 | 1.000 | 1.000 | 1.000 | blocks extracted | CI |
 | DET_OK release level | V0P6 rising at 1 mV/µs | | 0.300 V | 0.359 V | 0.227 V | blocks extracted | CI (chain) |
 
-Every block and the macro pass DRC with no violation and match LVS in the same CI run (after merging, detector 18 devices, reference 23, divider 93, comparator 88, deglitch 23, output 15 and the macro 235).
+Every block and the macro pass DRC with no violation and match LVS in the same CI run (after merging, detector 18 devices, reference 23, divider 93, comparator 88, deglitch 43, output 15 and the macro 253).
 
 ## Trip point and trim
 
@@ -137,7 +143,7 @@ ngspice's devices make no noise in a transient, and it has no periodic noise ana
 
 | corner | rms trip noise at code 8 | operating point |
 |---|---|---|
-| tt | 0.066 mV | 3 mV above the model's trip |
+| tt | 0.065 mV | 3 mV above the model's trip |
 | slow | 0.062 mV | 3 mV above the model's trip |
 | fast | 0.074 mV | 3 mV above the model's trip |
 
@@ -149,7 +155,7 @@ These figures come from the model bench of the CI run, nominal devices, and are 
 
 ![quiescent current against temperature](plot-quiescent.png)
 
-The hysteresis runs use each corner's own supply, and the quiescent runs are at each corner's process and supply, both with every block extracted and the top level estimated (`make plots`, 2026-12-25, commit da4e65b). Hysteresis at V0P6 grows with temperature, from 20.65 to 26.85 mV at tt over codes 0 to 15 and 0 to 70 °C, 22.85 to 29.85 mV at slow and 19.65 to 24.05 mV at fast. The quiescent current at tt is 0.152, 0.170 and 0.200 µA at 0, 27 and 70 °C, and the highest is 0.300 µA at fast and 70 °C, where V0P6 sits at 0.66 V. The specification holds quiescent current at tt only.
+The hysteresis runs use each corner's own supply, and the quiescent runs are at each corner's process and supply, both with every block extracted and the top level estimated (`make plots`, 2026-12-25, commit da4e65b). Hysteresis at V0P6 grows with temperature, from 20.65 to 26.85 mV at tt over codes 0 to 15 and 0 to 70 °C, 22.85 to 29.85 mV at slow and 19.65 to 24.05 mV at fast. The quiescent current at tt is 0.152, 0.170 and 0.200 µA at 0, 27 and 70 °C, and the highest is 0.300 µA at fast and 70 °C, where V0P6 sits at 0.66 V. Those runs predate the presence clamp, whose MPL adds one reference branch, about 19 nA at tt (0.189 µA in the CI run against 0.170 µA before). The specification holds quiescent current at tt only.
 
 ## Layout
 

@@ -34,3 +34,16 @@ The same CI run lost one trim run of 480 (tt, 0 °C, 1.32 V, sample 37). The ope
 ## A planted fault that the bench first missed
 
 The fault of signoff/deglitch.toml gates XCLAMPV from LOSTM in place of LOST, so the clamp holds CF empty while V0P6 is up. The presence bench voids such a run and withheld presence_v, but its `meas` printed `presence_v = 0.2605` on its own, and signoff read that line, so presence_level was met at tt with the fault in. The bench now measures into lost_rise_v and prints presence_v only once its checks pass. signoff then reports no value, and the fault is caught by presence_level.
+
+## What the clamp changed elsewhere
+
+Before is the clean-clone CI run of bd5a1fd and after that of 2b4fad6 (2026-12-25), both with every block extracted in signoff/birail.toml:
+
+| figure | limit | before, tt / slow / fast | after, tt / slow / fast |
+|---|---|---|---|
+| quiescent current, tt | ≤ 0.4 µA | 0.170 µA | 0.189 µA (113.0 nA from V1P2, 75.7 nA from V0P6) |
+| release, V0P6 settled to RESETN high | ≤ 200 µs | 15.4 / 23.6 / 8.1 µs | 15.41 / 23.65 / 8.13 µs |
+| rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9995 / 0.9992 / 0.9996 | 0.9995 / 0.9992 / 0.9996 |
+| rejection_assert | ≤ 30 µs | 13.8 / 19.65 / 8.8 µs | 13.84 / 19.74 / 8.82 µs |
+
+MPL's branch shows up in the quiescent current from V1P2 and nowhere else. MV's gates are the only new load on V0P6, and the rejection figures moved by less than 0.1 µs. The assert at slow came 0.09 µs later, which was not traced further. The CPU of signoff/birail.toml went from 115.2 to 137.8 core-minutes, and the README's CI time section breaks it down.
