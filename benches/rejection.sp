@@ -6,20 +6,22 @@
 * The comparator's flip leaves DC sweeps with no nearby solution; a 1 Tohm shunt on every node
 * (1 pA at 1 V) lets Newton find the far side without the transient fallback.
 .option rshunt=1e12
-.param vtrip=0.5 v1from={vdd}
+.param vtrip=0.5
 
 * Newton starts the trip sweep from the healthy state, and the sweep runs in from 10 mV above the
 * part that is read. Without both, ten points at slow came from ngspice's transient fallback.
 .include healthy.inc
 
-* V1P2: up in 20 us, 50 mV of 10 MHz from 140 us
-vv1 v1p2_ramp 0 dc {v1from} pwl(0 {v1from} 20u {vdd})
-vrip v1p2_src v1p2_ramp sin(0 50m 10meg 140u)
+* The transient starts from the healthy operating point at the pins' DC levels, the state a power-up
+* reaches, so no power-up is simulated at the 4 ns step the dips need.
+* V1P2: 50 mV of 10 MHz throughout
+vv1 v1p2_dc 0 {vdd}
+vrip v1p2_src v1p2_dc sin(0 50m 10meg)
 
-* V0P6: 60 mV above the trip from 30 us, 200 ns dips to 10 mV below it every 1 us from 150 us,
-* 40 mV below it from 200 us
-vv0 v0p6_base 0 pwl(0 0 30u 0 40u {vtrip + 60m} 200u {vtrip + 60m} 200.001u {vtrip - 40m})
-vdip v0p6_src v0p6_base pulse(0 -70m 150u 1n 1n 199n 1u 50)
+* V0P6: 60 mV above the trip, 200 ns dips to 10 mV below it every 1 us from 5 us, 40 mV below it
+* from 55 us; the run ends 30 us later, at the assert row's limit
+vv0 v0p6_base 0 pwl(0 {vtrip + 60m} 55u {vtrip + 60m} 55.001u {vtrip - 40m})
+vdip v0p6_src v0p6_base pulse(0 -70m 5u 1n 1n 199n 1u 50)
 
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
@@ -47,30 +49,37 @@ echo "trip_mv = $&trip_mv"
 
 * the stimulus is defined at the pins, so the sources are stiff from here on
 alterparam vtrip = $s_trip
-alterparam v1from = 0
 alterparam r1src = 0.2
 * V0P6 through 0.05 ohm, since 0.2 ohm into its 2 nF decoupling slows the 1 ns edges to 1.2 ns
 alterparam r0src = 0.05
 reset
-tran 0.5n 240u 0 4n
+tran 0.5n 85u 0 4n
 
 let vsafe = v(v1p2) + 1e-9
 let rr = v(resetn)/vsafe
+
+* the operating point must be the released, healthy state
+let start_min = 0
+meas tran start_min min rr from=0 to=5u
+if start_min < 0.9
+  let misses = misses + 1
+  echo "the transient does not start with RESETN high"
+end
 let ratio_min = 0
-meas tran ratio_min min rr from=150u to=200u
+meas tran ratio_min min rr from=5u to=55u
 let resetn_min_ratio = ratio_min
 let t_assert = 1
-meas tran t_assert when v(resetn)=$s_tenth fall=1 td=200u
-let assert_us = (t_assert - 200u)*1e6
+meas tran t_assert when v(resetn)=$s_tenth fall=1 td=55u
+let assert_us = (t_assert - 55u)*1e6
 
 * the stimulus as it reached the pins
 let v1_pp = 0
-meas tran v1_pp pp v(v1p2) from=150u to=200u
+meas tran v1_pp pp v(v1p2) from=5u to=55u
 let ripple_mv = v1_pp/2*1e3
 let v0_min = 1
 let v0_max = 0
-meas tran v0_min min v(v0p6) from=150u to=200u
-meas tran v0_max max v(v0p6) from=150u to=200u
+meas tran v0_min min v(v0p6) from=5u to=55u
+meas tran v0_max max v(v0p6) from=5u to=55u
 let dip_mv = (v0_min - $s_trip)*1e3
 let above_mv = (v0_max - $s_trip)*1e3
 let mid = $s_trip + 25m
@@ -80,10 +89,10 @@ let t_down = 0
 let t_up = 1
 let t_upper = 0
 let t_lower = 1
-meas tran t_down when v(v0p6)=$&mid fall=1 td=170u
-meas tran t_up when v(v0p6)=$&mid rise=1 td=170u
-meas tran t_upper when v(v0p6)=$&upper fall=1 td=170u
-meas tran t_lower when v(v0p6)=$&lower fall=1 td=170u
+meas tran t_down when v(v0p6)=$&mid fall=1 td=25u
+meas tran t_up when v(v0p6)=$&mid rise=1 td=25u
+meas tran t_upper when v(v0p6)=$&upper fall=1 td=25u
+meas tran t_lower when v(v0p6)=$&lower fall=1 td=25u
 let width_ns = (t_up - t_down)*1e9
 let edge_ns = (t_lower - t_upper)*1e9
 
