@@ -34,7 +34,7 @@ Each figure is the worst over the sign-off corners tt (1.2 V, 27 °C), slow (ss,
 | trip_untrimmed (stretch) | 475 to 525 mV | 490.8 to 507.2 mV | blocks extracted |
 | hysteresis at V0P6 | 15 to 35 mV | 21.55 to 22.85 mV | blocks extracted |
 | rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9992 (slow) | blocks extracted |
-| rejection_assert | ≤ 30 µs | 19.74 µs (slow) | blocks extracted |
+| rejection_assert | ≤ 30 µs | 20.17 µs (slow) | blocks extracted |
 | quiescent current, tt | ≤ 0.4 µA | 0.189 µA | blocks extracted |
 | model_agreement | ≤ 3 mV | 0.32 mV (slow) | model against blocks extracted |
 | startup, current error after the ramp | ≤ 10 % | 0.00016 % (slow) | blocks extracted |
@@ -74,16 +74,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 25 of 25 spec items | 8269 s (137.8 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 408 s (6.8 min) |
-| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 346 s (5.8 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 49 s |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 25 of 25 spec items | 6258 s (104.3 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 400 s (6.7 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 358 s (6.0 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 46 s |
 | signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 25 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 34 s |
-| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 156 s (2.6 min) |
-| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 20 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 33 s |
+| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 141 s (2.3 min) |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 22 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 2b4fad6, 2026-12-25. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 2739a06, 2026-12-25. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -158,4 +158,4 @@ The LEF is checked by signoff's own lef check in signoff/macro.toml, so the proj
 
 ## CI time
 
-The CI run named under Sign-off took 1892 s of wall time for `make check` on 8 cores (31 minutes 32 s for the whole of `.ci/run`, against an aim of 30 minutes) and 9351 s of CPU, 155.8 core-minutes (user 9196 s and system 155 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 80 minutes. signoff/birail.toml took 1459 s of wall time and 8269 s of CPU, 137.8 core-minutes, over its budget of 60: 3535 s in the 480 trim runs (a median of 5.8 s a run, the most 36 s), 2058 s of ngspice time in the three rejection runs, 712 s in chain, 687 s in the 60 held_1ms runs, 476 s in release with its three collapses, 269 s in hysteresis, and under 110 s in every other bench. In the clean-clone run of bd5a1fd, before the presence clamp, the same configuration took 115.2 core-minutes. The clamp's nodes make each transient of the macro about a fifth slower (held_1ms without mismatch took 5.65 and 8.15 s of analysis at tt and slow on the tree of 6a8a7ed, and 6.88 and 9.76 s on that of 2b4fad6), and the release bench's three collapses add about 150 µs of simulated time. Design note 43 names what would bring the configuration under budget. The other seven configurations took 17.3 core-minutes together, most of it the whole macro's chain and the detector's three planted faults. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1456 s of wall time for `make check` on 8 cores (24 minutes 16 s for the whole of `.ci/run`, against an aim of 30 minutes) and 7326 s of CPU, 122.1 core-minutes (user 7201 s and system 125 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 65 minutes. signoff/birail.toml took 1022 s of wall time and 6258 s of CPU, 104.3 core-minutes, over its budget of 60: 2845 s in the 480 trim runs (a median of 4.7 s a run, the most 29 s), 1329 s of ngspice time in the three rejection runs, 445 s in chain, 430 s in the 60 held_1ms runs, 332 s in release with its three collapses, 236 s in hysteresis, and under 100 s in every other bench. The rejection bench now starts from the healthy operating point and simulates 85 µs in place of 240 µs (design note 46). The presence clamp's nodes make each transient of the macro about a fifth slower (held_1ms without mismatch took 5.65 and 8.15 s of analysis at tt and slow on the tree of 6a8a7ed, and 6.88 and 9.76 s on that of 2b4fad6, run side by side). CPU times also differ between runs of this machine: the same netlists took 712 s in chain and 3535 s in the trim in the clean-clone run of 2b4fad6, an hour earlier. Design note 43 names what else would bring the configuration under budget. The other seven configurations took 17.1 core-minutes together, most of it the whole macro's chain and the detector's three planted faults. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

@@ -65,7 +65,7 @@ The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs
 
 Every figure below is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of its run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs rhigh and cmim) and fast (ff, 1.32 V, 70 °C, bcs passives, V0P6 at 0.66 V). Conditions not named are the benches' own: V1P2 and V0P6 through 10 Ω into 2.3 nF and 2 nF, VREF through 50 kΩ, TRIM tied through 1 kΩ to code 8, and RESETN loaded by 200 fF and one inverter on V0P6.
 
-The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 2b4fad6, 2026-12-25, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
+The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 2739a06, 2026-12-25, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
 
 | parameter | conditions | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The source column says what was simulated. "Blocks extracted" is the macro with 
 | comparator input hysteresis | comparator alone at INP, at the corner's temperature | | 18.3 mV | 18.9 mV | 17.7 mV | model (block runs) | CI (model bench) |
 | divider ratio error | worst \|r(code) − (133 − code)/160\| over the 16 codes | ≤ 2e-4 | 6.2e-6 | 1.8e-7 | 6.2e-5 | block | CI |
 | rejection, least RESETN / V1P2 | 50 µs of 1 MHz dips to 10 mV below the trip from 60 mV above, 1 ns edges, 200 ns wide, and 50 mV at 10 MHz on V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 | blocks extracted | CI |
-| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.8 µs | 19.74 µs | 8.8 µs | blocks extracted | CI |
+| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.9 µs | 20.17 µs | 8.8 µs | blocks extracted | CI |
 | collapse assert, 0.1 µs fall | V1P2 up, V0P6 to 0 V in 0.1 µs, 1 µs at 0, back in 1 µs; V0P6 leaving 0.99 · V0P6 to RESETN below 0.1 · V1P2 | ≤ 2.1 µs | 0.162 µs | 0.145 µs | 0.173 µs | blocks extracted | CI |
 | collapse assert, 1 µs fall | the same with a 1 µs fall | ≤ 3 µs | 1.00 µs | 0.94 µs | 1.12 µs | blocks extracted | CI |
 | collapse assert, 4 µs fall | the same with a 4 µs fall | ≤ 6 µs | 2.94 µs | 2.55 µs | 3.50 µs | blocks extracted | CI |

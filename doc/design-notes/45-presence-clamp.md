@@ -46,4 +46,4 @@ Before is the clean-clone CI run of bd5a1fd and after that of 2b4fad6 (2026-12-2
 | rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9995 / 0.9992 / 0.9996 | 0.9995 / 0.9992 / 0.9996 |
 | rejection_assert | ≤ 30 µs | 13.8 / 19.65 / 8.8 µs | 13.84 / 19.74 / 8.82 µs |
 
-MPL's branch shows up in the quiescent current from V1P2 and nowhere else. MV's gates are the only new load on V0P6, and the rejection figures moved by less than 0.1 µs. The assert at slow came 0.09 µs later, which was not traced further. The CPU of signoff/birail.toml went from 115.2 to 137.8 core-minutes, and the README's CI time section breaks it down.
+MPL's branch shows up in the quiescent current from V1P2 and nowhere else. MV's gates are the only new load on V0P6, and the rejection figures moved by less than 0.1 µs. The assert at slow came 0.09 µs later, which was not traced further. The CPU of signoff/birail.toml went from 115.2 to 137.8 core-minutes between those two runs. Part of that is the machine, since the next clean-clone run, of 2739a06, took 445 s in chain against 712 s with the same netlists. Run side by side on the trees of 6a8a7ed and 2b4fad6, held_1ms without mismatch took 5.65 and 6.88 s of analysis at tt and 8.15 and 9.76 s at slow, so the clamp makes each transient of the macro about a fifth slower.
