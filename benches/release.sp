@@ -5,7 +5,8 @@
 
 * Each collapse falls to 0 in tfall, stays there 1 us and comes back in 1 us. The first starts
 * 250 us after V0P6 arrives, so that a release anywhere within its 200 us limit is over by then.
-.param tc1=2.25m tc2=2.32m tc3=2.39m
+.param tc1=2.25m tc2=2.32m tc3=2.39m tend=2.45m
+.csparam tc1={tc1} tc2={tc2} tc3={tc3} tend={tend}
 vv1 v1p2_src 0 pwl(0 0 1m {vdd})
 vv0 v0p6_src 0 pwl(0 0 2m 0 2.001m {v0p6}
 + {tc1} {v0p6} {tc1 + 0.1u} 0 {tc1 + 1.1u} 0 {tc1 + 2.1u} {v0p6}
@@ -16,7 +17,7 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
 save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(half) v(settled)
-tran 0.1u 2.45m 0 1u
+tran 0.1u $&tend 0 1u
 
 let half = v(half)[0]
 let settled = v(settled)[0]
@@ -50,10 +51,10 @@ let tenth = half/5
 let ninety = half*1.8
 * the collapses' start times of vv0, and the end of the run
 let starts = vector(4)
-let starts[0] = 2.25m
-let starts[1] = 2.32m
-let starts[2] = 2.39m
-let starts[3] = 2.45m
+let starts[0] = tc1
+let starts[1] = tc2
+let starts[2] = tc3
+let starts[3] = tend
 let assert_us = vector(3)
 let hold_us = vector(3)
 let collapse_errors = 0
