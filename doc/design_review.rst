@@ -134,7 +134,7 @@ come from the logs of the same run.
      - The CI, which may run on 2 cores and must finish within 120 minutes, had no CPU budget, and a clean-clone run of 2dbc6ca already spent about 120 core-minutes in signoff/birail.toml, most of it in the trim's full-range sweeps.
      - serious
      - A budget of 180 core-minutes for the whole CI and 75 for each macro configuration. The trim sweeps a window around each trip at 0.5 mV (557 to 481 mV for the input, about 53 mV around each prediction) in one ngspice session a die, from complete guesses taken at the run's own supply and temperature (design notes 39 and 44), and the macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
-     - The README's CI time: the CI run took 122.1 core-minutes in all, under the 180 of the budget, and signoff/birail.toml 104.3, over its 60 (design notes 43 and 46). The trim took 2845 s of CPU there, against 4517 s in the run of 2dbc6ca.
+     - The README's CI time: the CI run took 109.4 core-minutes in all, under the 180 of the budget, and signoff/birail.toml 92.9, over its 60 (design notes 43 and 46). The trim took 2326 s of CPU there, against 4517 s in the run of 2dbc6ca.
    * - M2
      - benches/startup.sp read startup_na from a device vector of the reference, which ngspice reads as 0 without a word once the reference is drawn and its devices are renumbered.
      - minor

@@ -74,16 +74,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 25 of 25 spec items | 6258 s (104.3 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 400 s (6.7 min) |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 25 of 25 spec items | 5573 s (92.9 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 354 s (5.9 min) |
 | signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 358 s (6.0 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 46 s |
-| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 25 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 33 s |
-| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 141 s (2.3 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 38 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 19 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 26 s |
+| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 135 s (2.2 min) |
 | signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 22 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 2739a06, 2026-12-25. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 7a96a7a, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -158,4 +158,4 @@ The LEF is checked by signoff's own lef check in signoff/macro.toml, so the proj
 
 ## CI time
 
-The CI run named under Sign-off took 1456 s of wall time for `make check` on 8 cores (24 minutes 16 s for the whole of `.ci/run`, against an aim of 30 minutes) and 7326 s of CPU, 122.1 core-minutes (user 7201 s and system 125 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 65 minutes. signoff/birail.toml took 1022 s of wall time and 6258 s of CPU, 104.3 core-minutes, over its budget of 60: 2845 s in the 480 trim runs (a median of 4.7 s a run, the most 29 s), 1329 s of ngspice time in the three rejection runs, 445 s in chain, 430 s in the 60 held_1ms runs, 332 s in release with its three collapses, 236 s in hysteresis, and under 100 s in every other bench. The rejection bench now starts from the healthy operating point and simulates 85 µs in place of 240 µs (design note 46). The presence clamp's nodes make each transient of the macro about a fifth slower (held_1ms without mismatch took 5.65 and 8.15 s of analysis at tt and slow on the tree of 6a8a7ed, and 6.88 and 9.76 s on that of 2b4fad6, run side by side). CPU times also differ between runs of this machine: the same netlists took 712 s in chain and 3535 s in the trim in the clean-clone run of 2b4fad6, an hour earlier. Design note 43 names what else would bring the configuration under budget. The other seven configurations took 17.1 core-minutes together, most of it the whole macro's chain and the detector's three planted faults. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1325 s of wall time for `make check` on 8 cores (22 minutes 5 s for the whole of `.ci/run`, against an aim of 30 minutes) and 6565 s of CPU, 109.4 core-minutes (user 6454 s and system 111 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 60 minutes. signoff/birail.toml took 921 s of wall time and 5573 s of CPU, 92.9 core-minutes, over its budget of 60: 2326 s in the 480 trim runs (a median of 3.9 s a run, the most 22 s), 1280 s of ngspice time in the three rejection runs, 441 s in chain, 410 s in the 60 held_1ms runs, 329 s in release with its three collapses, 203 s in hysteresis, and under 90 s in every other bench. The rejection bench now starts from the healthy operating point and simulates 85 µs in place of 240 µs (design note 46). The presence clamp's nodes make each transient of the macro about a fifth slower (held_1ms without mismatch took 5.65 and 8.15 s of analysis at tt and slow on the tree of 6a8a7ed, and 6.88 and 9.76 s on that of 2b4fad6, run side by side). CPU times also differ between runs of this machine: the same netlists took 712 s in chain and 3535 s in the trim in the clean-clone run of 2b4fad6, and the clean-clone run of 2739a06, whose benches differ from this one's only in how the release deck writes its collapse times, took 104.3 core-minutes in signoff/birail.toml. Design note 43 names what else would bring the configuration under budget. The other seven configurations took 15.9 core-minutes together, most of it the whole macro's chain and the detector's three planted faults. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

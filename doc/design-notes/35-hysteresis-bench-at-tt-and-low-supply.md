@@ -26,3 +26,7 @@ The clean-clone CI run of db4a16c (2026-12-25), after the output's kick capacito
 | the default sparse solver for this deck | runs through, first points from the transient fallback | 27.85 | code 15 reads 0.9 mV above the KLU run |
 
 The sparse solver gave a figure, but at code 15 it disagrees with KLU by 0.9 mV, and only code 8 is checked against the transient, so neither reading can be taken for the circuit's. The row for 70 °C stays on signoff/pending with its best figure. A rising trip read from a slow transient at every code, or from one DC analysis that turns V0P6 back up without a cold start in the tripped state, would avoid the failing operating point.
+
+## After the presence clamp
+
+With the presence clamp in the deglitch (design note 45) the same bench gave 26.95 mV at tt, 1.08 V and 70 °C, with sweep_error_mv 0.14, in the clean-clone CI runs of 2b4fad6, 2739a06 and 7a96a7a (2026-12-25 and 26), so the row left signoff/pending. The DC circuit at that point changed only by the clamp's devices, and the weakness stays: the crossing runs of the same day, on the schematic, lost a different case each time the clamp changed. First one point of a rising sweep failed with ff MOS, wcs passives, 70 °C and 1.32 V, and then the sweep and the check transient disagreed by 1.66 mV at 0 °C and 1.32 V (doc/crossings.md). A rising trip read without a cold start at the comparator's upward flip is still the fix to make.
