@@ -1,6 +1,5 @@
 """Running ngspice on the run's header and netlist, and the whole macro's trip sweeps."""
 
-import math
 import os
 import re
 import subprocess
@@ -121,7 +120,7 @@ def simulate(text, folder, tag):
 def macro_netlist(header, tag, control, guesses=None):
     """The whole macro in the bench fixture from its healthy state, with the given control lines.
 
-    Initial guesses are those of benches/healthy.inc unless a complete set is given.
+    Initial guesses are those of benches/healthy.inc unless others are given.
     """
     return "\n".join([
         f"* birail trip sweep {tag}",
@@ -187,39 +186,35 @@ def trim_resistances(code):
     return values
 
 
-def operating_point_guesses(header, folder, tag, v0p6, vdd, temp, header_temp):
-    """Every node's voltage in the macro's healthy state at the given supply and temperature, as
-    .nodeset lines.
+# Inner nodes s1 to s7 of the comparator's stacks of eight, drain side first, in the healthy state,
+# rounded from the extracted macro's operating point at tt, 27 C, 1.2 V and V0P6 = 0.557 V. The
+# sweeps of a trim session start Newton from these, the tap and benches/healthy.inc. With only the
+# named nets of benches/healthy.inc guessed, a first point at 0 C took up to 20,000 iterations, and
+# with these it took about as many as from a complete operating point (design note 48).
+STACK_GUESSES = {
+    "xdiodea1": (0.0089, 0.0082, 0.0075, 0.0068, 0.0062, 0.0055, 0.0049),
+    "xdiodea2": (0.0037, 0.0032, 0.0026, 0.0021, 0.0015, 0.0010, 0.0005),
+    "xdiodeb1": (0.106, 0.074, 0.059, 0.048, 0.040, 0.034, 0.028),
+    "xdiodeb2": (0.020, 0.016, 0.013, 0.0099, 0.0071, 0.0046, 0.0022),
+    "xcrossa1": (0.0090, 0.0083, 0.0077, 0.0070, 0.0064, 0.0058, 0.0051),
+    "xcrossa2": (0.0039, 0.0033, 0.0028, 0.0022, 0.0016, 0.0011, 0.0005),
+    "xcrossb1": (0.097, 0.068, 0.053, 0.044, 0.036, 0.031, 0.026),
+    "xcrossb2": (0.018, 0.015, 0.012, 0.0089, 0.0064, 0.0041, 0.0020),
+    "xgain": (0.013, 0.011, 0.0087, 0.0068, 0.0050, 0.0032, 0.0016),
+}
+# the tap at code 8 and V0P6 = 0.557 V
+TAP_GUESS = 0.435
 
-    A DC sweep starts Newton from the nodesets, not from the last sweep's solution. With only the
-    block outputs and named inner nets of benches/healthy.inc guessed, the first point at another
-    supply or temperature took about 1700 iterations through gmin stepping on the extracted blocks,
-    against 16 from a complete set. The set is taken at the sweeps' own conditions, reached from the
-    header's temperature by a DC sweep of temperature, since a cold start there can still fail
-    (design note 44).
-    """
-    raw = folder / f"{tag}.raw"
-    raw.unlink(missing_ok=True)
-    steps = max(1, math.ceil(abs(temp - header_temp) / 10))
-    step = (temp - header_temp) / steps if temp != header_temp else 1
-    simulate(macro_netlist(header, tag, ["save all", f"alter vv0 dc={v0p6}", f"alter vv1 dc={vdd}",
-                                         f"dc temp {header_temp} {temp} {step:g}", "set filetype=ascii",
-                                         f"write {raw}"]), folder, tag)
-    lines = raw.read_text().split("\n") if raw.is_file() else []
-    if "Variables:" not in lines or "Values:" not in lines:
-        raise MeasurementError(f"{raw.name}: no operating point was written")
-    names = [line.split("\t") for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-    # each point is its index and then a value a line; the last point holds the sweep's own conditions
-    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
-    if not names or len(tokens) % (len(names) + 1):
-        raise MeasurementError(f"{raw.name}: {len(names)} variables do not divide {len(tokens)} values")
-    values = tokens[-len(names):]
-    guesses = []
-    for fields, value in zip(names, values):
-        name, kind = fields[2], fields[3]
-        if kind == "voltage" and name.startswith("v(") and "#" not in name:
-            guesses.append(f".nodeset {name}={float(value):.6g}")
-    return guesses
+
+def session_guesses(netlist):
+    """benches/healthy.inc, the tap and the comparator's stack nodes, named as the netlist names them:
+    a flattened extraction joins instance and node with '_', a schematic subcircuit with '.'."""
+    joint = "_" if "xdiodea1_s1" in netlist.lower() else "."
+    lines = [f".include {ROOT}/benches/healthy.inc", f".nodeset v(xdut.tap)={TAP_GUESS}"]
+    for stack, values in STACK_GUESSES.items():
+        lines.append(".nodeset " + " ".join(f"v(xdut.xcmp.{stack}{joint}s{node})={value:g}"
+                                            for node, value in enumerate(values, start=1)))
+    return lines
 
 
 class Session:
@@ -230,17 +225,9 @@ class Session:
     for errors.
     """
 
-    def __init__(self, header, folder, tag, v0p6, vdd, temp, header_temp):
+    def __init__(self, header, folder, tag):
         self.folder, self.tag, self.count = folder, tag, 0
-        # Guesses whose first point fails every fallback of ngspice are taken once more from RETRY
-        # higher, as a refused sweep is (design note 45).
-        self.retried_guesses = 0
-        try:
-            guesses = operating_point_guesses(header, folder, f"{tag}_guesses", v0p6, vdd, temp, header_temp)
-        except MeasurementError:
-            self.retried_guesses = 1
-            guesses = operating_point_guesses(header, folder, f"{tag}_guesses_again", v0p6 + RETRY, vdd, temp,
-                                              header_temp)
+        guesses = session_guesses(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         path = folder / f"{tag}.sp"
         path.write_text(macro_netlist(header, tag, [], guesses=guesses))
         self.log = open(folder / f"{tag}.log", "w")

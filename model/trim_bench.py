@@ -10,24 +10,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.divider import MID_CODE  # noqa: E402
-from model.spice import LEAD_IN, Session, Window, cpu_of_children, header_at, run_command_bench  # noqa: E402
+from model.spice import Session, Window, cpu_of_children, header_at, run_command_bench  # noqa: E402
 from model.trim import TABLE_HEADER, Die, pick_codes, table_row, write_trips  # noqa: E402
 
 # trim tester's conditions
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 
-# Sweep windows, 0.5 mV steps. A sweep must start above the die's rising trip, since a start inside
-# the hysteresis window is bistable. Mid code on the tester lies within 481 to 547 mV at every corner;
-# a sweep around a predicted trip starts the widest hysteresis (35 mV) and 2 mV of drift above it
-# and ends 6 mV below it, past the drift over supply and temperature.
-STEP = 0.5e-3
+# Sweep windows, 1 mV steps: a trip is read to within half a step, and the trimmed and untrimmed
+# trips lie 9 mV or more inside their 24 and 50 mV wide rows (design note 48). A sweep must start
+# above the die's rising trip, since a start inside the hysteresis window is bistable. Mid code on
+# the tester lies within 481 to 547 mV at every corner; a sweep around a predicted trip starts the
+# widest hysteresis (35 mV) and 2 mV of drift above it and ends 6 mV below it, past the drift over
+# supply and temperature.
+STEP = 1e-3
 INPUT = Window(0.547, 0.481, STEP)
 ABOVE, BELOW = 0.037, 0.006
 
 
 def around(predicted_mv):
-    """The window of a sweep through a predicted falling trip, on the 0.5 mV grid."""
+    """The window of a sweep through a predicted falling trip, on the sweep's 1 mV grid."""
     centre = round(predicted_mv * 1e-3 / STEP) * STEP
     return Window(round(centre + ABOVE, 4), round(centre - BELOW, 4), STEP)
 
@@ -41,9 +43,8 @@ def main():
 
     # trim input: mid code on the tester
     # One ngspice runs every sweep of the die, so the trimmed and untrimmed sweeps simulate the die
-    # that was trimmed, from guesses taken at this run's supply and temperature.
-    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim", INPUT.top + LEAD_IN, vdd, temp,
-                      TRIM_TEMP)
+    # that was trimmed. Each sweep starts Newton from the guesses of the healthy state.
+    session = Session(header_at(header, TRIM_VDD, TRIM_TEMP), folder, "trim")
     input_mv = session.trip_mv(MID_CODE, INPUT, TRIM_VDD)
     die = int(os.environ["SIGNOFF_SEED"])
     corner = os.environ["SIGNOFF_CORNER"]
@@ -69,7 +70,6 @@ def main():
     print(f"trip_mv = {trimmed:.4f}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"retried_sweeps = {session.retries}")
-    print(f"retried_guesses = {session.retried_guesses}")
     print(f"cpu_s = {time.process_time() - started + cpu_of_children():.2f}")
 
 

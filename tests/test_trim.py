@@ -178,16 +178,16 @@ def test_written_trips_read_back(tmp_path):
 # sweep windows
 
 def test_input_window_reaches_from_the_lead_in_past_every_mid_code_trip():
-    assert INPUT.command() == "dc vv0 0.5570 0.4810 -0.0005"
-    assert INPUT.points() == 153
+    assert INPUT.command() == "dc vv0 0.5570 0.4810 -0.001"
+    assert INPUT.points() == 77
 
 
 def test_window_around_a_prediction_starts_above_the_widest_rising_trip():
     window = around(500.6)
-    # 500.5 mV on the grid: read from 537.5 mV, started at 547.5 mV, down to 494.5 mV
-    assert (window.top, window.bottom) == (0.5375, 0.4945)
+    # 501 mV on the 1 mV grid: read from 538 mV, started at 548 mV, down to 495 mV
+    assert (window.top, window.bottom) == (0.538, 0.495)
     assert window.top - 0.5006 > 0.035
-    assert window.points() == 107
+    assert window.points() == 54
 
 
 def test_window_follows_a_high_and_a_low_prediction():
