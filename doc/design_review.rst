@@ -33,7 +33,7 @@ come from the logs of the same run.
    * - R3
      - A trip read at RESETN on a slow ramp carries the deglitch delay (2.3 to 2.8 mV), which narrows hysteresis and biases the trim and the model.
      - serious
-     - Every trip is read at the comparator output by a DC sweep of V0P6 from the healthy side in 0.25 mV steps with the whole macro loaded; the hysteresis bench checks the code-8 sweep against a 2 mV/ms transient within 0.5 mV and voids the run otherwise.
+     - Every trip is read at the comparator output by a DC sweep of V0P6 from the healthy side in 0.25 mV steps (1 mV in the trim, design note 48) with the whole macro loaded; the hysteresis bench checks the code-8 sweep against a 2 mV/ms transient within 0.5 mV and voids the run otherwise.
      - Hysteresis bench: sweep_error_mv 0.33 mV at tt. The trim and model benches read every trip from such a sweep, and the model agrees with them within 0.32 mV (model_agreement, slow).
    * - R4
      - The first CPU budget left out the third trip of every trim run, the extracted configurations and the faults' reruns, and came to 30 to 48 minutes on 8 cores.
@@ -133,8 +133,8 @@ come from the logs of the same run.
    * - M1
      - The CI, which may run on 2 cores and must finish within 120 minutes, had no CPU budget, and a clean-clone run of 2dbc6ca already spent about 120 core-minutes in signoff/birail.toml, most of it in the trim's full-range sweeps.
      - serious
-     - A budget of 180 core-minutes for the whole CI and 75 for each macro configuration. The trim sweeps a window around each trip at 0.5 mV (557 to 481 mV for the input, about 53 mV around each prediction) in one ngspice session a die, from complete guesses taken at the run's own supply and temperature (design notes 39 and 44), and the macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
-     - The README's CI time: the CI run took 109.4 core-minutes in all, under the 180 of the budget, and signoff/birail.toml 92.9, over its 60 (design notes 43 and 46). The trim took 2326 s of CPU there, against 4517 s in the run of 2dbc6ca.
+     - A budget of 180 core-minutes for the whole CI, now 60 for signoff/birail.toml. The trim sweeps a window around each trip (557 to 481 mV for the input, 47 mV above to 6 mV below each prediction) at 1 mV in one ngspice session a die, which loads the macro once and starts each sweep from the guesses of the healthy state with the comparator's stack nodes (design note 48). The rejection bench starts from the healthy operating point and ends at its assert, and it and held_1ms keep ngspice's default truncation tolerance, since their detector never flips (design notes 46 and 47). The macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
+     - The README's CI time. In the clean-clone run of 7a96a7a signoff/birail.toml took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection; in the run of 5fb8036 it took 83.0, with 1923 s in the trim and 659 s in rejection, still over its 60, while the whole CI took 106.4 core-minutes against 180. The seven unchanged configurations took 22.7 core-minutes in the second run against 15.9 in the first, so part of the gain is hidden by this machine's own spread. Run side by side on this machine, the trim took 3529 s before and 1814 s after (design note 48).
    * - M2
      - benches/startup.sp read startup_na from a device vector of the reference, which ngspice reads as 0 without a word once the reference is drawn and its devices are renumbered.
      - minor

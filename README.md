@@ -30,8 +30,8 @@ Each figure is the worst over the sign-off corners tt (1.2 V, 27 °C), slow (ss,
 | reset_held_1ms, RESETN / V1P2 before V0P6, 20 samples | ≤ 0.1 | 5.9e-6 (fast) | blocks extracted |
 | reset_held_100ms | ≤ 0.1 | 5.2e-6 (fast) | blocks extracted |
 | release, V0P6 settled to RESETN high | ≤ 200 µs (stretch 50 µs) | 23.6 µs (slow) | blocks extracted |
-| trip_trimmed, 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 496.8 to 502.8 mV | blocks extracted |
-| trip_untrimmed (stretch) | 475 to 525 mV | 490.8 to 507.2 mV | blocks extracted |
+| trip_trimmed, 40 samples, 1.08 and 1.32 V, 0 and 70 °C | 488 to 512 mV | 496.5 to 502.5 mV | blocks extracted |
+| trip_untrimmed (stretch) | 475 to 525 mV | 490.5 to 507.5 mV | blocks extracted |
 | hysteresis at V0P6 | 15 to 35 mV | 21.55 to 22.85 mV | blocks extracted |
 | rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9992 (slow) | blocks extracted |
 | rejection_assert | ≤ 30 µs | 20.17 µs (slow) | blocks extracted |
@@ -46,19 +46,23 @@ The project's own rows:
 
 | row | limit | worst | source |
 |---|---|---|---|
-| detector_held_1ms, detector_held_100ms | ≤ 0.1 | 1.1e-5, 7.3e-6 (fast) | blocks extracted |
+| detector_held_1ms, detector_held_100ms | ≤ 0.1 | 1.2e-5, 7.3e-6 (fast) | blocks extracted |
 | reference_running, reference_running_100ms | 12 to 32 nA | 12.6 to 29.8 nA | blocks extracted |
 | release_after_100ms | ≤ 200 µs | 18.6 µs (slow) | blocks extracted |
 | power_up_plain, RESETN / V1P2 | ≥ 0.9 | 1.000 | blocks extracted |
 | hysteresis_slow_hot (ss, 70 °C, 1.08 V) | 15 to 35 mV | 29.85 mV | blocks extracted |
 | hysteresis_typical_low_supply_cold (tt, 0 °C, 1.08 V) | 15 to 35 mV | 20.65 mV | blocks extracted |
-| hysteresis_typical_low_supply_hot (tt, 70 °C, 1.08 V) | 15 to 35 mV | 26.95 mV | blocks extracted |
+| hysteresis_typical_low_supply_hot (tt, 70 °C, 1.08 V) | 15 to 35 mV | 26.85 mV | blocks extracted |
 | detector_nx_held, NX while held | ≥ 0.6 V | 0.893 V (slow) | block |
 | divider_ratio, worst r(code) error | ≤ 2e-4 | 6.2e-5 (fast) | block |
 | collapse_assert_fall_100ns, V0P6 leaving 0.594 V to RESETN below 10 % of V1P2, 0.1 µs fall | ≤ 2.1 µs | 0.173 µs (fast) | blocks extracted |
 | collapse_assert_fall_1us, the same with a 1 µs fall | ≤ 3 µs | 1.12 µs (fast) | blocks extracted |
 | collapse_assert_fall_4us, the same with a 4 µs fall | ≤ 6 µs | 3.50 µs (fast) | blocks extracted |
 | collapse_hold, V0P6 back at 0.594 V to RESETN above 90 % of V1P2 | ≥ 2 µs | 7.99 µs (fast) | blocks extracted |
+| v0p6_first_release, RESETN / V1P2 0.19 ms after a 1 ms V1P2 ramp with V0P6 up first | ≥ 0.9 | 1.000 | blocks extracted |
+| v0p6_first_release_level (stretch), V1P2 where RESETN rises through half the final supply | ≤ 0.8 V | 0.660 to 0.745 V | blocks extracted |
+| v1p2_sag_checks, the sag run starts released | 0 | 0 | blocks extracted |
+| v1p2_sag_restart_level (stretch), the shallowest 100 µs sag of V1P2 that restarts the macro, in 50 mV steps | ≥ 0.4 V | 0.55 to 0.70 V | blocks extracted |
 | deglitch_delay | 1 to 25 µs | 6.2 to 14.7 µs | block |
 | presence_level, V0P6 where the presence clamp takes hold | 0.10 to 0.44 V | 0.149 to 0.348 V | block |
 | presence_level_mismatch, 20 samples at slow and fast | 0.10 to 0.44 V | 0.143 to 0.356 V | block |
@@ -74,16 +78,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 25 of 25 spec items | 5573 s (92.9 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 354 s (5.9 min) |
-| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 358 s (6.0 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 38 s |
-| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 19 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 26 s |
-| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 135 s (2.2 min) |
-| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 22 s |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 27 of 27 spec items | 4978 s (83.0 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 519 s (8.7 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 479 s (8.0 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 55 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 31 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 52 s |
+| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 200 s (3.3 min) |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 24 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 7a96a7a, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed two notes on the macro's benches: some held_1ms samples and a hysteresis run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, and the hysteresis sweeps check that the output is on its own side where reading starts. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 5fb8036, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed three notes on the macro's benches: some held_1ms samples, a hysteresis run and a V1P2-sag run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, the hysteresis sweeps check that the output is on its own side where reading starts, and the sag bench holds its first sag until RESETN has been high for 50 µs, since at slow the macro came out of that operating point reset and released within 20 µs. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -115,6 +119,8 @@ Once the detector releases, NX keeps no DC path (MPG is off and the input invert
 
 The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the end of the run, at every corner.
 
+The flat extraction of the whole macro (`signoff extract signoff/macro.toml`) behaves the same way. With the kit's options alone its power-up stopped at tt at 1.5506 ms, the detector's release, and its chain at slow and at fast at 2.557 and 2.226 ms, in V0P6's rise, each with ngspice naming node v1p2, while the power-up ran through at slow (runs by hand of 2026-12-26, design note 50). ngspice has also stopped such a run naming the divider's string node xdut.xdiv_u129, the node that code 4 taps, at slow 0.34 µs into a V1P2 ramp with V0P6 at 0. Those runs did not reproduce that stop, and its cause was not found. The divider's tree nodes on the side the code does not select keep only off transmission gates, like NX, and every DC run of the macro reports a singular matrix at xdut.xdiv.t0_1 before gmin stepping. NX and the divider's tap and tree nodes are the two places where the macro needs the options above.
+
 ## Files
 
 | folder | contents |
@@ -145,7 +151,7 @@ signoff loads the kit's compiled models before any OSDI file of the project's. T
 
 ## Crossings
 
-Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. In the last run (`make crossings`, 2026-12-25, commit 2b4fad6, schematic, 56 runs of startup, release with its three collapses, held_1ms with two samples, hysteresis, chain, rejection and the deglitch's presence bench with 20 mismatch samples) signoff printed met for every row at every crossing but in one run. The hysteresis bench voided its run with ff MOS, wcs passives, 0 °C and 1.32 V, because its rising DC sweep at code 8 and its check transient differed by 1.66 mV, the weakness of design note 35, and doc/crossings.md keeps it as a listed miss. The tightest were the reference current, 12.9 nA with ff MOS and wcs passives at 0 °C and 30.9 nA with ss MOS and bcs passives at 70 °C against 12 to 32 nA, the assert after a sustained dip, 19.1 µs with ff MOS and wcs passives at 0 °C against 30 µs, and the presence level, 0.119 V in a mismatch sample with ff MOS and wcs passives at 70 °C against 0.10 V. The first run's one failed run, the hysteresis check transient at ss, 70 °C and 1.08 V (design note 26), is kept as the row hysteresis_slow_hot. The passive crossings cannot be kept as rows, because `at` moves only supply and temperature on a corner.
+Before the corners were closed, each block's shortest bench ran once at the crossings that the ranges allow: ss at 70 °C with 1.32 V and 1.08 V, ff at 0 and 70 °C with 1.08 V, and ss MOS with bcs passives and ff MOS with wcs passives at 0 and 70 °C. doc/crossings.md holds every result. In the last run (`make crossings`, 2026-12-25, commit 2b4fad6, schematic, 56 runs of startup, release with its three collapses, held_1ms with two samples, hysteresis, chain, rejection and the deglitch's presence bench with 20 mismatch samples) signoff printed met for every row at every crossing but in one run. The hysteresis bench voided its run with ff MOS, wcs passives, 0 °C and 1.32 V, because its rising DC sweep at code 8 and its check transient differed by 1.66 mV, the weakness of design note 35, and doc/crossings.md keeps it as a listed miss. With the rising trip read from one DC sweep that turns back up (design note 49), the hysteresis bench alone ran again at all eight crossings (2026-12-26, schematic) and gave 19.25 to 30.65 mV, within 0.44 mV of its check transient, at every one, that case included (doc/crossings.md). The tightest were the reference current, 12.9 nA with ff MOS and wcs passives at 0 °C and 30.9 nA with ss MOS and bcs passives at 70 °C against 12 to 32 nA, the assert after a sustained dip, 19.1 µs with ff MOS and wcs passives at 0 °C against 30 µs, and the presence level, 0.119 V in a mismatch sample with ff MOS and wcs passives at 70 °C against 0.10 V. The first run's one failed run, the hysteresis check transient at ss, 70 °C and 1.08 V (design note 26), is kept as the row hysteresis_slow_hot. The passive crossings cannot be kept as rows, because `at` moves only supply and temperature on a corner.
 
 ## What is not met or not built
 
@@ -153,9 +159,10 @@ signoff/pending is the one list, and CI prints it. Every row of the specificatio
 
 - The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b in every block and the whole macro and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
 - birail33, the 3.3 V variant, is not built yet.
+- signoff/birail.toml's CPU: 83.0 core-minutes in the CI run named under Sign-off, against a budget of 60 (the next section).
 
 The LEF is checked by signoff's own lef check in signoff/macro.toml, so the project has no unit test of its own for the LEF's size and pins.
 
 ## CI time
 
-The CI run named under Sign-off took 1325 s of wall time for `make check` on 8 cores (22 minutes 5 s for the whole of `.ci/run`, against an aim of 30 minutes) and 6565 s of CPU, 109.4 core-minutes (user 6454 s and system 111 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 60 minutes. signoff/birail.toml took 921 s of wall time and 5573 s of CPU, 92.9 core-minutes, over its budget of 60: 2326 s in the 480 trim runs (a median of 3.9 s a run, the most 22 s), 1280 s of ngspice time in the three rejection runs, 441 s in chain, 410 s in the 60 held_1ms runs, 329 s in release with its three collapses, 203 s in hysteresis, and under 90 s in every other bench. The rejection bench now starts from the healthy operating point and simulates 85 µs in place of 240 µs (design note 46). The presence clamp's nodes make each transient of the macro about a fifth slower (held_1ms without mismatch took 5.65 and 8.15 s of analysis at tt and slow on the tree of 6a8a7ed, and 6.88 and 9.76 s on that of 2b4fad6, run side by side). CPU times also differ between runs of this machine: the same netlists took 712 s in chain and 3535 s in the trim in the clean-clone run of 2b4fad6, and the clean-clone run of 2739a06, whose benches differ from this one's only in how the release deck writes its collapse times, took 104.3 core-minutes in signoff/birail.toml. Design note 43 names what else would bring the configuration under budget. The other seven configurations took 15.9 core-minutes together, most of it the whole macro's chain and the detector's three planted faults. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1263 s (21 minutes 3 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 6386 s of CPU, 106.4 core-minutes (user 6288 s and system 99 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 53 minutes. signoff/birail.toml took 697 s of wall time and 4978 s of CPU, 83.0 core-minutes, still over its budget of 60. The 480 trim runs took 1923 s by their own cpu_s (a median of 3.7 s a run, the most 14.2 s, no sweep retried), and ngspice's analysis took 659 s in the three rejection runs, 533 s in chain, 434 s in release with its three collapses, 345 s in the 60 held_1ms runs, and less than 250 s in each other bench (84 s in v1p2_sag and 40 s in v0p6_first). The trim now runs each die in one load of the macro at 1 mV steps, from guesses of the healthy state that include the comparator's stack nodes (design note 48); the rejection and held_1ms benches keep ngspice's default truncation tolerance, since their detector never flips, and the rejection run ends at its assert (design note 47). In the clean-clone run of 7a96a7a the same configuration took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection. CPU times differ between runs of this machine: the other seven configurations, whose netlists and benches did not change, took 22.7 core-minutes together here against 15.9 in the run of 7a96a7a, most of it the whole macro's chain and the detector's three planted faults, and the unchanged chain took 533 s against 441 s. Run side by side on this machine, 8 at a time, the trim took 3529 s before its change and 1814 s after it (design note 48). Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

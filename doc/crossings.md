@@ -32,6 +32,21 @@ The held_1ms rows ask for 20 mismatch samples. `signoff sim` with `--samples 0` 
 
 In the run below every row was met at every crossing but in one failed run. The hysteresis bench with ff MOS, wcs passives, 0 °C and 1.32 V voided its run, because the rising trip at code 8 from the DC sweep (524.225 mV) and from the slow transient differed by 1.66 mV against the 0.5 mV allowed, after 38 points of its sweeps had needed ngspice's transient fallback. In an earlier run of the same day, with the first, smaller presence clamp, that case passed, and the one with ff MOS, wcs passives, 70 °C and 1.32 V instead lost one point of a rising sweep to "Timestep too small"; with the cells of 6a8a7ed, before the clamp, that case ran through (`signoff sim` of build/crossings/passives.toml, 2026-12-25). Which crossing fails moves with small changes of the circuit. The weakness is the hysteresis bench's rising DC sweep at the comparator's upward flip, the one design note 35 records at tt, 1.08 V and 70 °C, and the run stays listed as a miss.
 
+Since that run the hysteresis bench reads the rising trip from one DC sweep that turns V0P6 back up from the tripped side (design note 49). Run alone again at the eight crossings (`python3 benches/crossings.py --one CASE hysteresis` for each case, 2026-12-26, schematic), it gave a figure at every one, and signoff printed met for the hysteresis rows:
+
+| case | codes 0, 15, 8 | hyst_mv | sweep against transient | points from the transient fallback | wall |
+|---|---|---|---|---|---|
+| ss_70c_1v32 | 26.45, 29.85, 28.35 mV | 29.85 mV | 0.30 mV | 0 | 45 s |
+| ss_70c_1v08 | 26.45, 29.85, 28.15 mV | 29.85 mV | 0.38 mV | 0 | 49 s |
+| ff_0c_1v08 | 19.75, 22.25, 20.65 mV | 19.75 mV | 0.44 mV | 3 | 99 s |
+| ff_70c_1v08 | 21.25, 24.05, 22.75 mV | 21.25 mV | 0.17 mV | 1 | 70 s |
+| ss_bcs_0c_1v08 | 23.25, 26.25, 24.55 mV | 23.25 mV | 0.36 mV | 0 | 65 s |
+| ss_bcs_70c_1v08 | 27.25, 30.65, 28.95 mV | 30.65 mV | 0.21 mV | 0 | 42 s |
+| ff_wcs_0c_1v32 | 19.25, 21.95, 20.45 mV | 19.25 mV | 0.25 mV | 19 | 340 s |
+| ff_wcs_70c_1v32 | 19.95, 22.45, 21.15 mV | 19.95 mV | 0.23 mV | 8 | 170 s |
+
+The case that voided in the run below, ff MOS with wcs passives at 0 °C and 1.32 V, still takes the most points from the fallback, and the check transient is what vouches for its figure. The results below are those of the earlier run of every bench and were not rewritten.
+
 <!-- crossings results begin -->
 
 ## Run

@@ -47,7 +47,7 @@ While V0P6 is up, a dip below the falling trip longer than the deglitch delay pu
 
 A collapse of V0P6 takes the logic's supply away, so it resets however short it is. The presence clamp in the deglitch block watches V0P6 with short NMOS stacks against one branch current of the reference (about 20 nA at tt). Once V0P6 falls below the presence level (0.10 to 0.44 V over the corners, the crossings and mismatch), the clamp empties the filter capacitor as READY does, and BOD_OK and RESETN fall at once. When V0P6 returns, the clamp lets go at the presence level and the filter charges again if the comparator reads healthy, so RESETN stays low for one deglitch delay after V0P6 is back. The clamp needs about a microsecond below the presence level to fire at slow, where LOST rose 0.96 µs after a 0.1 µs fall began (release bench, blocks extracted, `signoff sim` of 2026-12-25). A dip that stays above the presence level is left to the comparator and the filter, as before. A dip to 0.43 V that is shorter than the deglitch delay therefore gets no reset.
 
-After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM holds RESETN low, so every restart of V1P2 gives at least one deglitch delay of reset, and reset stays asserted throughout if V0P6 is below the trip. A dropout of about a microsecond leaves READY and ARM near 0.4 V and every NAND input stale as V1P2 returns. The capacitor from V1P2 to the driver's input then carries the return into that node, so RESETN stays low until the inputs settle (design note 40).
+After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM holds RESETN low, so every restart of V1P2 gives at least one deglitch delay of reset, and reset stays asserted throughout if V0P6 is below the trip. A sag of V1P2 restarts the macro only once it is deep enough. With V0P6 healthy, 100 µs sags stepping down from 0.8 V in 50 mV first restarted it at 0.65 V at tt, 0.70 V at slow and 0.55 V at fast, and every shallower sag left RESETN at V1P2 (RESETN / V1P2 at least 0.9995) (v1p2_sag bench, CI). After each restart RESETN / V1P2 was back at 1.000 97 µs after V1P2 returned (a first cut of the same bench with sags to 0.9, 0.75, 0.6, 0.45 and 0.3 V that ran on past the restarts, `signoff sim` of 2026-12-26 at the three corners). Dropouts to 0 V of 1, 3 and 10 µs each give a reset (chain bench); shorter or shallower sags were not simulated. A dropout of about a microsecond leaves READY and ARM near 0.4 V and every NAND input stale as V1P2 returns. The capacitor from V1P2 to the driver's input then carries the return into that node, so RESETN stays low until the inputs settle (design note 40).
 
 | phase | DET_OK | BOD_OK | RESETN |
 |---|---|---|---|
@@ -56,6 +56,10 @@ After a V1P2 dropout READY falls, the deglitch capacitor is emptied and ARM hold
 | V0P6 below the falling trip | stays high | low after the deglitch delay | low |
 | V0P6 collapses below the presence level | not relied on | low within about 1 µs, the clamp empties the filter | low within the fall time plus 2 µs of V0P6 leaving 0.594 V, and until one deglitch delay after V0P6 is back |
 | V1P2 dropout | high again if V0P6 is up | low until ARM, then one deglitch delay | low throughout if V0P6 is below the trip |
+| V1P2 sags for 100 µs, V0P6 up | | | stays at V1P2 down to 0.70 V (tt), 0.75 V (slow) and 0.60 V (fast); from 0.65, 0.70 and 0.55 V on, a restart as after a dropout |
+| V0P6 up before V1P2 starts, V1P2 up in 1 ms | high as RESETN rises | high as RESETN rises | follows V1P2 once V1P2 passes 0.66 to 0.75 V (fast to slow), so no reset is held at V1P2 = 0.8 V |
+
+The order with V0P6 first is not one that the specification asks to reset: it asks for reset only while V1P2 is up and V0P6 is not. With V0P6 at its level before V1P2 starts and V1P2 ramped in 1 ms, the detector releases as V1P2 comes up and the filter charges on the way, so RESETN crosses half the final supply while V1P2 is still at 0.672 V at tt, 0.745 V at slow and 0.660 V at fast, and RESETN / V1P2 is 1.000 as V1P2 passes 0.8 V (v0p6_first bench, CI). A chip that needs a reset in that order must make it elsewhere.
 
 The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs from 2 ms, dips to 0.44 V for 100 µs, and V1P2 drops out for 1, 3 and 10 µs with V0P6 at 0.46 V before V0P6 is switched off.
 
@@ -65,21 +69,21 @@ The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs
 
 Every figure below is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of its run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs rhigh and cmim) and fast (ff, 1.32 V, 70 °C, bcs passives, V0P6 at 0.66 V). Conditions not named are the benches' own: V1P2 and V0P6 through 10 Ω into 2.3 nF and 2 nF, VREF through 50 kΩ, TRIM tied through 1 kΩ to code 8, and RESETN loaded by 200 fF and one inverter on V0P6.
 
-The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 7a96a7a, 2026-12-26, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
+The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 5fb8036, 2026-12-26, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
 
 | parameter | conditions | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
 | power-up, release, brown-out and dropouts | chain bench, failed checks | 0 | 0 | 0 | 0 | blocks extracted | CI |
 | the same on the drawn macro | chain bench, failed checks | 0 | 0 | 0 | 0 | whole macro | CI |
-| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.4e-7 | 9.8e-9 | 5.9e-6 | blocks extracted | CI |
+| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.4e-7 | 9.4e-9 | 5.9e-6 | blocks extracted | CI |
 | reset held, RESETN / V1P2 | the same, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.5e-9 | 5.2e-6 | blocks extracted | CI |
-| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.6e-7 | 1.2e-7 | 1.1e-5 | blocks extracted | CI |
+| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.6e-7 | 1.1e-7 | 1.2e-5 | blocks extracted | CI |
 | detector held, DET_OK / V1P2 | detector alone with its load, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.2e-7 | 1.2e-7 | 8.7e-6 | block | CI |
 | release delay | V0P6 at 0.594 V to RESETN at V1P2 / 2, V0P6 0 to 0.6 V in 1 µs | ≤ 200 µs (stretch 50 µs) | 15.4 µs | 23.6 µs | 8.1 µs | blocks extracted | CI |
 | release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.5 µs | 18.6 µs | 2.7 µs | blocks extracted | CI |
-| trimmed falling trip | 40 mismatch samples a corner, each trimmed at 1.2 V and 27 °C, then at 1.08 and 1.32 V and 0 and 70 °C | 488 to 512 mV | 497.2 to 502.8 mV | 496.8 to 502.8 mV | 497.8 to 502.8 mV | blocks extracted | CI |
+| trimmed falling trip | 40 mismatch samples a corner, each trimmed at 1.2 V and 27 °C, then at 1.08 and 1.32 V and 0 and 70 °C | 488 to 512 mV | 497.5 to 502.5 mV | 496.5 to 502.5 mV | 497.5 to 502.5 mV | blocks extracted | CI |
 | trimmed falling trip on the tester | the same dies at 1.2 V and 27 °C | 488 to 512 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | blocks extracted | make trim |
-| untrimmed falling trip | code 8, as the trimmed trip | 475 to 525 mV (stretch) | 492.8 to 506.8 mV | 490.8 to 506.2 mV | 494.2 to 507.2 mV | blocks extracted | CI |
+| untrimmed falling trip | code 8, as the trimmed trip | 475 to 525 mV (stretch) | 492.5 to 506.5 mV | 490.5 to 506.5 mV | 494.5 to 507.5 mV | blocks extracted | CI |
 | falling trip at codes 0 and 15 | nominal | | 470.1, 530.1 mV | 469.9, 529.9 mV | 470.4, 530.4 mV | blocks extracted | CI (model bench) |
 | trim step | code 8 to 9 | | 4.03 mV | 4.03 mV | 4.03 mV | model | CI (model bench) |
 | model agreement | model against transistors, worst of codes 0, 8 and 15 | ≤ 3 mV | 0.17 mV | 0.32 mV | 0.13 mV | model, blocks extracted | CI |
@@ -87,7 +91,7 @@ The source column says what was simulated. "Blocks extracted" is the macro with 
 | hysteresis at V0P6 | codes 0, 8 and 15, the one farthest from 25 mV | 15 to 35 mV | 22.25 mV | 22.85 mV | 21.55 mV | blocks extracted | CI |
 | hysteresis at V0P6 | ss, wcs passives, 1.08 V, 70 °C | 15 to 35 mV | | 29.85 mV | | blocks extracted | CI |
 | hysteresis at V0P6 | tt, 1.08 V, 0 °C | 15 to 35 mV | 20.65 mV | | | blocks extracted | CI |
-| hysteresis at V0P6 | tt, 1.08 V, 70 °C | 15 to 35 mV | 26.95 mV | | | blocks extracted | CI |
+| hysteresis at V0P6 | tt, 1.08 V, 70 °C | 15 to 35 mV | 26.85 mV | | | blocks extracted | CI |
 | comparator hysteresis at V0P6 | comparator alone, fed from the divider at code 8 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV | block | CI |
 | comparator input hysteresis | comparator alone at INP, at the corner's temperature | | 18.3 mV | 18.9 mV | 17.7 mV | model (block runs) | CI (model bench) |
 | divider ratio error | worst \|r(code) − (133 − code)/160\| over the 16 codes | ≤ 2e-4 | 6.2e-6 | 1.8e-7 | 6.2e-5 | block | CI |
@@ -107,6 +111,9 @@ The source column says what was simulated. "Blocks extracted" is the macro with 
 | reference start-up, alone | the same, reference extracted with its comparator load | ≤ 10 % | 0.00016 % | 0.0013 % | 0.00003 % | block | CI |
 | reference supply current | the reference's own supply once running | | 37.7 nA | 25.4 nA | 63.9 nA | blocks extracted | CI (startup) |
 | plain power-up, RESETN / V1P2 | V1P2 up in 1 ms, V0P6 0 to 0.6 V in 100 µs, 0.4 ms after V0P6 arrives | ≥ 0.9 | 1.000 | 1.000 | 1.000 | blocks extracted | CI |
+| V0P6 first, RESETN / V1P2 | V0P6 up before V1P2 starts, V1P2 up in 1 ms, 0.19 ms after the ramp | ≥ 0.9 | 1.000 | 1.000 | 1.000 | blocks extracted | CI |
+| V0P6 first, V1P2 at release | the same, V1P2 where RESETN rises through half the final supply | ≤ 0.8 V (stretch) | 0.672 V | 0.745 V | 0.660 V | blocks extracted | CI |
+| V1P2 sag that restarts | V0P6 up, 100 µs sags of V1P2 from 0.8 V down in 50 mV steps, the shallowest with RESETN / V1P2 below 0.1 | ≥ 0.4 V (stretch) | 0.65 V | 0.70 V | 0.55 V | blocks extracted | CI |
 | DET_OK release level | V0P6 rising at 1 mV/µs | | 0.300 V | 0.359 V | 0.227 V | blocks extracted | CI (chain) |
 
 Every block and the macro pass DRC with no violation and match LVS in the same CI run (after merging, detector 18 devices, reference 23, divider 93, comparator 88, deglitch 43, output 15 and the macro 253).
@@ -194,4 +201,4 @@ Block areas are signoff's figures for each drawn cell. layout/latchup.py measure
 
 ## Simulating birail in a chip
 
-A transient that takes the macro through a release or a brown-out needs method=gear, reltol=1e-4, trtol=1, chgtol=1e-20 and abstol=1e-14, and with the macro's extracted netlist the KLU solver (`klu`) ran the benches up to 15 times faster (design note 41). Once the detector releases, NX keeps no DC path and floats on fA of leakage, and the brown-out path runs on a few nA at slow. The README gives the reasons for each option and the runs that showed them.
+A transient that takes the macro through a release or a brown-out needs method=gear, reltol=1e-4, trtol=1, chgtol=1e-20 and abstol=1e-14, and with the macro's extracted netlist the KLU solver (`klu`) ran the benches up to 15 times faster (design note 41). Once the detector releases, NX keeps no DC path and floats on fA of leakage, and the brown-out path runs on a few nA at slow. The divider's tree nodes on the side that the code does not select keep only off transmission gates, and a run of the whole macro's flat extraction with the kit's options alone has stopped naming the divider's string node xdut.xdiv_u129 (code 4's tap node), at slow 0.34 µs into a V1P2 ramp with V0P6 at 0, a case not reproduced in the runs of design note 50, where the stops came at the detector's release and in V0P6's rise. The README gives the reasons for each option and the runs that showed them.
