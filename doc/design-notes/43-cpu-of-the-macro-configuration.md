@@ -24,3 +24,12 @@ Ways that would each save a quarter or more, none of them taken yet:
 - The rejection bench could start from the healthy operating point at the pins' DC levels, with the ripple at 10 µs, and save the 140 µs of power-up that its rows do not judge.
 
 The whole CI stays under 180 core-minutes (146.5 in the run of 603e038), and on 2 cores it would finish within 120 minutes.
+
+## After design notes 46 to 48
+
+The rejection lever above was taken in design note 46, and the trim's second load and its 0.5 mV steps in design note 48. In the clean-clone CI run of 5fb8036 (2026-12-26) signoff/birail.toml took 83.0 core-minutes: 1923 s in the trim, 659 s in rejection, 533 s in chain, 434 s in release and 345 s in held_1ms, by the runs' own logs. Two more levers were measured on this machine and are not taken yet:
+
+- held_1ms with a step ceiling of 100 µs in place of 20 µs: 33.8 s of analysis for 3 samples at each of tt, slow and fast against 61.5 s, with RESETN / V1P2 at most 6.04e-6 against 5.88e-6 and DET_OK / V1P2 at most 8.82e-6 against 9.23e-6 (`signoff sim`, 2026-12-26).
+- trim sweeps that step V0P6 5 mV at a time through the part that no reading needs (above 521 mV for the input, above 8 mV over each prediction), through a behavioural source on a swept control voltage, and 1 mV below it. On copies of 48 runs' session decks (every corner and `at` point, samples 1 to 4) the sessions took 3.01 s against 3.48 s of wall time, 8 at a time, and gave every trip within 6e-8 mV of the plain sweeps, with no point from the transient fallback.
+
+Together they would save about 380 s of the 4978, so the configuration would still be over its 60 core-minutes. The rest is spread over transients whose step is set by flips at trtol = 1 (chain, release), by the ripple (rejection) and by the 1 µs step ceiling of the hysteresis check transient.
