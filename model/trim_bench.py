@@ -18,7 +18,7 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 
 # Sweep windows, 1 mV steps: a trip is read to within half a step, and the trimmed and untrimmed
-# trips lie 9 mV or more inside their 24 and 50 mV wide rows (design note 48). A sweep must start
+# trips lie more than 8 mV inside their 24 and 50 mV wide rows (design note 48). A sweep must start
 # above the die's rising trip, since a start inside the hysteresis window is bistable. Mid code on
 # the tester lies within 481 to 547 mV at every corner; a sweep around a predicted trip starts the
 # widest hysteresis (35 mV) and 2 mV of drift above it and ends 6 mV below it, past the drift over

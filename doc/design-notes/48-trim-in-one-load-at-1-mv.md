@@ -2,7 +2,7 @@
 
 Budget: signoff/birail.toml under 60 core-minutes. In the clean-clone CI run of 7a96a7a (2026-12-26) the 480 trim runs took 2326 s of CPU, 4.85 s a run by their own cpu_s, the largest share of the configuration.
 
-Cause: each run loaded the extracted macro twice. The first ngspice took an operating point at 1.2 V and 27 °C and carried it to the run's supply and temperature by a DC sweep of temperature, so that the session's sweeps could start from every node's voltage (design notes 39 and 44). That costs a whole load, and where the sweep of temperature itself failed Newton it fell back to gmin stepping and the transient fallback, up to 38 s in one run. The sweeps stepped 0.5 mV, though the trimmed and untrimmed trips lie 9 mV and more inside their rows.
+Cause: each run loaded the extracted macro twice. The first ngspice took an operating point at 1.2 V and 27 °C and carried it to the run's supply and temperature by a DC sweep of temperature, so that the session's sweeps could start from every node's voltage (design notes 39 and 44). That costs a whole load, and where the sweep of temperature itself failed Newton it fell back to gmin stepping and the transient fallback, up to 38 s in one run. The sweeps stepped 0.5 mV, though the trimmed and untrimmed trips lie more than 8 mV inside their rows.
 
 Looking for the nodes that a cold start needs: on the deck of slow, sample 1, 1.32 V and 0 °C, the first point from the nodesets of benches/healthy.inc alone took 20,179 Newton iterations, with the comparator's stack nodes guessed as well 1952, and with the stacks and the tap 72. The stacks of eight series devices (the diode, cross-coupled and gain loads) have seven inner nodes each, all within a few tens of mV of VSS in the healthy state, and with no guess Newton starts them at 0 V with their whole stack conducting or not at all.
 
