@@ -119,7 +119,7 @@ Once the detector releases, NX keeps no DC path (MPG is off and the input invert
 
 The row power_up_plain holds benches/power_up.sp to RESETN / V1P2 ≥ 0.9 at the end of the run, at every corner.
 
-The flat extraction of the whole macro (`signoff extract signoff/macro.toml`) behaves the same way. With the kit's options alone its power-up stopped at tt at 1.5506 ms, the detector's release, and its chain at slow and at fast at 2.557 and 2.226 ms, in V0P6's rise, each with ngspice naming node v1p2, while the power-up ran through at slow (runs by hand of 2026-12-26, design note 50). ngspice has also stopped such a run naming the divider's string node xdut.xdiv_u129, the node that code 4 taps, at slow 0.34 µs into a V1P2 ramp with V0P6 at 0. Those runs did not reproduce that stop, and its cause was not found. The divider's tree nodes on the side the code does not select keep only off transmission gates, like NX, and every DC run of the macro reports a singular matrix at xdut.xdiv.t0_1 before gmin stepping. NX and the divider's tap and tree nodes are the two places where the macro needs the options above.
+The flat extraction of the whole macro (`signoff extract signoff/macro.toml`) behaves the same way. With the kit's options alone its power-up stopped at tt at 1.5506 ms, the detector's release, its chain at slow and at fast at 2.557 and 2.226 ms, in V0P6's rise, and its quiescent run at slow 22.5 µs after V0P6 stepped up, each with ngspice naming node v1p2, while the power-up ran through at slow (runs by hand of 2026-12-26, design note 50). ngspice has also stopped such a run naming the divider's string node xdut.xdiv_u129, the node that code 4 taps, at slow 0.34 µs into a V1P2 ramp with V0P6 at 0. Those runs did not reproduce that stop, and its cause was not found. The divider's tree nodes on the side the code does not select keep only off transmission gates, like NX, and every DC run of the macro reports a singular matrix at xdut.xdiv.t0_1 before gmin stepping. NX and the divider's tap and tree nodes are the two places where the macro needs the options above.
 
 ## Files
 
