@@ -35,7 +35,7 @@ bturn v0p6_src v0p6_base v=max(-10*v(turn), v(turn))
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
-save v(v0p6) v(v0p6_src) v(xdut.cmp_out)
+save v(v0p6) v(xdut.cmp_out)
 let half = @vhalf[dc]
 set s_half = "$&half"
 let unsettled = 0

@@ -6,18 +6,24 @@
 
 * The transient starts from the healthy operating point at the pins' DC levels, the state a power-up
 * reaches; at slow the macro came out of that operating point reset and released within 20 us, so
-* the sags wait until 100 us and RESETN must be high from 50 us. Sags of 100 us every 180 us step
-* down from 0.8 to 0.4 V in 50 mV, and the run ends at the first restart, once RESETN has fallen
-* below 40 mV (a tenth of the deepest sag), or 80 us after the last sag.
-vv1 v1p2_src 0 pwl(0 {vdd} 100u {vdd} 101u 0.8 201u 0.8 202u {vdd}
-+ 280u {vdd} 281u 0.75 381u 0.75 382u {vdd}
-+ 460u {vdd} 461u 0.7 561u 0.7 562u {vdd}
-+ 640u {vdd} 641u 0.65 741u 0.65 742u {vdd}
-+ 820u {vdd} 821u 0.6 921u 0.6 922u {vdd}
-+ 1000u {vdd} 1001u 0.55 1101u 0.55 1102u {vdd}
-+ 1180u {vdd} 1181u 0.5 1281u 0.5 1282u {vdd}
-+ 1360u {vdd} 1361u 0.45 1461u 0.45 1462u {vdd}
-+ 1540u {vdd} 1541u 0.4 1641u 0.4 1642u {vdd} 1720u {vdd})
+* the sags wait until t0 = 100 us and RESETN must be high from 50 us. Sags of 100 us every 180 us
+* step down from 0.8 to 0.4 V in 50 mV, and the run ends at the first restart, once RESETN has
+* fallen below 40 mV (a tenth of the deepest sag), or 80 us after the last sag.
+.param t0=100u period=180u tend={t0 + 9*period}
+.param s1=0.8 s2=0.75 s3=0.7 s4=0.65 s5=0.6 s6=0.55 s7=0.5 s8=0.45 s9=0.4
+.csparam t0={t0} period={period} tend={tend}
+.csparam s1={s1} s2={s2} s3={s3} s4={s4} s5={s5} s6={s6} s7={s7} s8={s8} s9={s9}
+vv1 v1p2_src 0 pwl(0 {vdd}
++ {t0} {vdd} {t0 + 1u} {s1} {t0 + 101u} {s1} {t0 + 102u} {vdd}
++ {t0 + period} {vdd} {t0 + period + 1u} {s2} {t0 + period + 101u} {s2} {t0 + period + 102u} {vdd}
++ {t0 + 2*period} {vdd} {t0 + 2*period + 1u} {s3} {t0 + 2*period + 101u} {s3} {t0 + 2*period + 102u} {vdd}
++ {t0 + 3*period} {vdd} {t0 + 3*period + 1u} {s4} {t0 + 3*period + 101u} {s4} {t0 + 3*period + 102u} {vdd}
++ {t0 + 4*period} {vdd} {t0 + 4*period + 1u} {s5} {t0 + 4*period + 101u} {s5} {t0 + 4*period + 102u} {vdd}
++ {t0 + 5*period} {vdd} {t0 + 5*period + 1u} {s6} {t0 + 5*period + 101u} {s6} {t0 + 5*period + 102u} {vdd}
++ {t0 + 6*period} {vdd} {t0 + 6*period + 1u} {s7} {t0 + 6*period + 101u} {s7} {t0 + 6*period + 102u} {vdd}
++ {t0 + 7*period} {vdd} {t0 + 7*period + 1u} {s8} {t0 + 7*period + 101u} {s8} {t0 + 7*period + 102u} {vdd}
++ {t0 + 8*period} {vdd} {t0 + 8*period + 1u} {s9} {t0 + 8*period + 101u} {s9} {t0 + 8*period + 102u} {vdd}
++ {tend} {vdd})
 vv0 v0p6_src 0 {v0p6}
 
 xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
@@ -25,7 +31,7 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 .control
 save v(v1p2) v(resetn)
 stop when time > 100u when v(resetn) < 0.04
-tran 1u 1720u 0 1u
+tran 1u $&tend 0 1u
 
 let vsafe = v(v1p2) + 1e-9
 let rr = v(resetn)/vsafe
@@ -33,119 +39,52 @@ let errors = 0
 
 * the released, healthy state before the first sag
 let start_min = 0
-meas tran start_min min rr from=50u to=100u
+meas tran start_min min rr from=50u to=$&t0
 if start_min < 0.9
   let errors = errors + 1
   echo "check failed: RESETN is not high before the first sag"
 end
 
 * RESETN / V1P2 from each sag's start to the next one's, or to the run's end; below 0.1 is a
-* restart. A sag after the run's end is not read and keeps 1.
+* restart. The first restart gives the level, and the sags before it the least RESETN / V1P2 kept.
+let levels = vector(9)
+let levels[0] = s1
+let levels[1] = s2
+let levels[2] = s3
+let levels[3] = s4
+let levels[4] = s5
+let levels[5] = s6
+let levels[6] = s7
+let levels[7] = s8
+let levels[8] = s9
 let t_end = time[length(time) - 1]
-let sag1_min_ratio = 1
-if t_end > 102u
-  let to1 = 280u
-  if t_end < to1
-    let to1 = t_end
+let restart_level_v = 0
+let kept_min_ratio = 1
+let k = 0
+while k < 9
+  let t_from = t0 + k*period
+  if t_end < t_from + 2u
+    break
   end
-  meas tran sag1_min_ratio min rr from=100u to=$&to1
-end
-let sag2_min_ratio = 1
-if t_end > 282u
-  let to2 = 460u
-  if t_end < to2
-    let to2 = t_end
+  let t_to = t_from + period
+  if t_end < t_to
+    let t_to = t_end
   end
-  meas tran sag2_min_ratio min rr from=280u to=$&to2
-end
-let sag3_min_ratio = 1
-if t_end > 462u
-  let to3 = 640u
-  if t_end < to3
-    let to3 = t_end
+  let sag_min = 1
+  meas tran sag_min min rr from=$&t_from to=$&t_to
+  if sag_min < 0.1
+    let restart_level_v = levels[k]
+    break
   end
-  meas tran sag3_min_ratio min rr from=460u to=$&to3
-end
-let sag4_min_ratio = 1
-if t_end > 642u
-  let to4 = 820u
-  if t_end < to4
-    let to4 = t_end
+  if sag_min < kept_min_ratio
+    let kept_min_ratio = sag_min
   end
-  meas tran sag4_min_ratio min rr from=640u to=$&to4
-end
-let sag5_min_ratio = 1
-if t_end > 822u
-  let to5 = 1000u
-  if t_end < to5
-    let to5 = t_end
-  end
-  meas tran sag5_min_ratio min rr from=820u to=$&to5
-end
-let sag6_min_ratio = 1
-if t_end > 1002u
-  let to6 = 1180u
-  if t_end < to6
-    let to6 = t_end
-  end
-  meas tran sag6_min_ratio min rr from=1000u to=$&to6
-end
-let sag7_min_ratio = 1
-if t_end > 1182u
-  let to7 = 1360u
-  if t_end < to7
-    let to7 = t_end
-  end
-  meas tran sag7_min_ratio min rr from=1180u to=$&to7
-end
-let sag8_min_ratio = 1
-if t_end > 1362u
-  let to8 = 1540u
-  if t_end < to8
-    let to8 = t_end
-  end
-  meas tran sag8_min_ratio min rr from=1360u to=$&to8
-end
-let sag9_min_ratio = 1
-if t_end > 1542u
-  let to9 = 1720u
-  if t_end < to9
-    let to9 = t_end
-  end
-  meas tran sag9_min_ratio min rr from=1540u to=$&to9
+  let k = k + 1
 end
 
 * the shallowest sag that restarts; 0 where none down to 0.4 V does
-let restart_level_v = 0
-if sag9_min_ratio < 0.1
-  let restart_level_v = 0.4
-end
-if sag8_min_ratio < 0.1
-  let restart_level_v = 0.45
-end
-if sag7_min_ratio < 0.1
-  let restart_level_v = 0.5
-end
-if sag6_min_ratio < 0.1
-  let restart_level_v = 0.55
-end
-if sag5_min_ratio < 0.1
-  let restart_level_v = 0.6
-end
-if sag4_min_ratio < 0.1
-  let restart_level_v = 0.65
-end
-if sag3_min_ratio < 0.1
-  let restart_level_v = 0.7
-end
-if sag2_min_ratio < 0.1
-  let restart_level_v = 0.75
-end
-if sag1_min_ratio < 0.1
-  let restart_level_v = 0.8
-end
-
 echo "restart_level_v = $&restart_level_v"
+echo "kept_min_ratio = $&kept_min_ratio"
 echo "start_min = $&start_min"
 echo "errors = $&errors"
 rusage time
