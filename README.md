@@ -78,16 +78,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 27 of 27 spec items | 4978 s (83.0 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 519 s (8.7 min) |
-| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 479 s (8.0 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 55 s |
-| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 31 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 52 s |
-| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 200 s (3.3 min) |
-| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 24 s |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 27 of 27 spec items | 4511 s (75.2 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 491 s (8.2 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 442 s (7.4 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 68 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 40 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 48 s |
+| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 198 s (3.3 min) |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 26 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 5fb8036, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed three notes on the macro's benches: some held_1ms samples, a hysteresis run and a V1P2-sag run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, the hysteresis sweeps check that the output is on its own side where reading starts, and the sag bench holds its first sag until RESETN has been high for 50 µs, since at slow the macro came out of that operating point reset and released within 20 µs. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 6f2de1c, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed three notes on the macro's benches: some held_1ms samples, a hysteresis run and a V1P2-sag run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, the hysteresis sweeps check that the output is on its own side where reading starts, and the sag bench holds its first sag until RESETN has been high for 50 µs, since at slow the macro came out of that operating point reset and released within 20 µs. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -159,10 +159,10 @@ signoff/pending is the one list, and CI prints it. Every row of the specificatio
 
 - The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b in every block and the whole macro and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
 - birail33, the 3.3 V variant, is not built yet.
-- signoff/birail.toml's CPU: 83.0 core-minutes in the CI run named under Sign-off, against a budget of 60 (the next section).
+- signoff/birail.toml's CPU: 75.2 core-minutes in the CI run named under Sign-off, against a budget of 60 (the next section).
 
 The LEF is checked by signoff's own lef check in signoff/macro.toml, so the project has no unit test of its own for the LEF's size and pins.
 
 ## CI time
 
-The CI run named under Sign-off took 1263 s (21 minutes 3 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 6386 s of CPU, 106.4 core-minutes (user 6288 s and system 99 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 53 minutes. signoff/birail.toml took 697 s of wall time and 4978 s of CPU, 83.0 core-minutes, still over its budget of 60. The 480 trim runs took 1923 s by their own cpu_s (a median of 3.7 s a run, the most 14.2 s, no sweep retried), and ngspice's analysis took 659 s in the three rejection runs, 533 s in chain, 434 s in release with its three collapses, 345 s in the 60 held_1ms runs, and less than 250 s in each other bench (84 s in v1p2_sag and 40 s in v0p6_first). The trim now runs each die in one load of the macro at 1 mV steps, from guesses of the healthy state that include the comparator's stack nodes (design note 48); the rejection and held_1ms benches keep ngspice's default truncation tolerance, since their detector never flips, and the rejection run ends at its assert (design note 47). In the clean-clone run of 7a96a7a the same configuration took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection. CPU times differ between runs of this machine: the other seven configurations, whose netlists and benches did not change, took 22.7 core-minutes together here against 15.9 in the run of 7a96a7a, most of it the whole macro's chain and the detector's three planted faults, and the unchanged chain took 533 s against 441 s. Run side by side on this machine, 8 at a time, the trim took 3529 s before its change and 1814 s after it (design note 48). Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1188 s (19 minutes 48 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 5864 s of CPU, 97.7 core-minutes (user 5773 s and system 91 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 49 minutes. signoff/birail.toml took 639 s of wall time and 4511 s of CPU, 75.2 core-minutes, still over its budget of 60. The 480 trim runs took 1801 s by their own cpu_s (a median of 3.5 s a run, the most 11.1 s, no sweep retried), and ngspice's analysis took 602 s in the three rejection runs, 432 s in chain, 342 s in release with its three collapses, 278 s in the 60 held_1ms runs, and less than 250 s in each other bench (70 s in v1p2_sag and 38 s in v0p6_first). The trim now runs each die in one load of the macro at 1 mV steps, from guesses of the healthy state that include the comparator's stack nodes (design note 48); the rejection and held_1ms benches keep ngspice's default truncation tolerance, since their detector never flips, and the rejection run ends at its assert (design note 47). In the clean-clone run of 7a96a7a the same configuration took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection, and in that of 5fb8036, whose benches differ from this one's only in how the sag bench loops over its sags, 83.0. CPU times differ between runs of this machine: the other seven configurations, whose netlists and benches did not change, took 21.9 core-minutes together here, 22.7 in the run of 5fb8036 and 15.9 in that of 7a96a7a, most of it the whole macro's chain and the detector's three planted faults, and the unchanged chain took 432 s here against 533 s and 441 s. Run side by side on this machine, 8 at a time, the trim took 3529 s before its change and 1814 s after it (design note 48). Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
