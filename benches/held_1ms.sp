@@ -8,8 +8,9 @@
 .param tramp=1m
 
 * The detector does not flip in this run, so the kit's default truncation tolerance serves here
-* in place of the trtol=1 that its release needs (design note 47).
-.option trtol=7
+* in place of the trtol=1 that its release needs (design note 47), with ngspice's default charge
+* tolerance, and the step may grow to 100 us over the slow ramp and the hold (design note 52).
+.option trtol=7 chgtol=1e-14
 
 vv1 v1p2_src 0 pwl(0 0 {tramp} {vdd})
 vv0 v0p6_src 0 0
@@ -18,7 +19,7 @@ xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail
 
 .control
 save v(v1p2) v(v0p6) v(resetn) v(xdut.det_ok) v(xdut.xdet.nx) v(half)
-tran 1u 11m 0 20u
+tran 1u 11m 0 100u
 
 let half = v(half)[0]
 let tramp = 1m

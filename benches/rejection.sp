@@ -13,11 +13,14 @@
 .include healthy.inc
 
 * The detector does not flip in this run, so the kit's default truncation tolerance serves here
-* in place of the trtol=1 that its release needs (design note 47).
-.option trtol=7
+* in place of the trtol=1 that its release needs (design note 47), and ngspice's default charge
+* tolerance with it: with 1e-16 C the 10 MHz ripple held the step near 2.4 ns, with 1e-14 C the
+* step ceiling sets it (design note 52).
+.option trtol=7 chgtol=1e-14
 
 * The transient starts from the healthy operating point at the pins' DC levels, the state a power-up
-* reaches, so no power-up is simulated at the 4 ns step the dips need.
+* reaches, so no power-up is simulated at the dips' step ceiling. The ceiling is 8 ns, 12.5 points
+* a period of the ripple; the dips' 1 ns edges are breakpoints of their source.
 * V1P2: 50 mV of 10 MHz throughout
 vv1 v1p2_dc 0 {vdd}
 vrip v1p2_src v1p2_dc sin(0 50m 10meg)
@@ -59,7 +62,7 @@ alterparam r1src = 0.2
 alterparam r0src = 0.05
 reset
 stop when time > 55u when v(resetn) < $s_tenth
-tran 0.5n 85u 0 4n
+tran 0.5n 85u 0 8n
 
 let vsafe = v(v1p2) + 1e-9
 let rr = v(resetn)/vsafe

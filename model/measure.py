@@ -11,26 +11,35 @@ class MeasurementError(Exception):
 
 def read_sweep(path, column, points):
     """(sweep, values) from a wrdata file written with wr_singlescale and wr_vecnames."""
+    sweep, (values,) = read_columns(path, [column], points)
+    return sweep, values
+
+
+def read_columns(path, columns, points):
+    """(sweep, [values of each column]) from a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no sweep was written")
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    if len(header) != 2 or header[1].lower() != column.lower():
-        raise MeasurementError(f"{path}: expected the columns sweep and {column}, found {' '.join(header) or 'nothing'}")
-    sweep, values = [], []
+    if len(header) != len(columns) + 1 or [name.lower() for name in header[1:]] != [name.lower() for name in columns]:
+        raise MeasurementError(f"{path}: expected the columns sweep and {' '.join(columns)}, found {' '.join(header) or 'nothing'}")
+    sweep, values = [], [[] for _ in columns]
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
             continue
         words = line.split()
         try:
-            x, y = (float(word) for word in words)
+            row = [float(word) for word in words]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: unreadable row {line.strip()!r}") from None
-        if not (math.isfinite(x) and math.isfinite(y)):
+        if len(row) != len(columns) + 1:
+            raise MeasurementError(f"{path}:{number}: unreadable row {line.strip()!r}")
+        if not all(math.isfinite(value) for value in row):
             raise MeasurementError(f"{path}:{number}: non-finite row {line.strip()!r}")
-        sweep.append(x)
-        values.append(y)
+        sweep.append(row[0])
+        for column, value in zip(values, row[1:]):
+            column.append(value)
     if len(sweep) != points:
         raise MeasurementError(f"{path}: {len(sweep)} of {points} points, so the sweep was cut short")
     return sweep, values

@@ -1,13 +1,14 @@
 """Running ngspice on the run's header and netlist, and the whole macro's trip sweeps."""
 
+import math
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
+from model.measure import MeasurementError, falling_trip, ngspice_errors, read_columns, read_sweep
 from model.divider import MID_CODE
 from model.trip import VREF
 
@@ -21,19 +22,56 @@ RETRY = 0.01
 OUTPUT = "v(xdut.cmp_out)"
 
 
+# A session's sweep may step V0P6 COARSE times its step above the part where a trip is read: V0P6
+# follows the swept control MAP one to one below FINE and COARSE to one above it.
+COARSE = 5
+V0P6 = "v(v0p6_src)"
+# FINE for a sweep at one step throughout, above any start
+NO_COARSE = 1.0
+
+
 @dataclass(frozen=True)
 class Window:
-    """A DC sweep of V0P6 down from the healthy side, read from `top` to `bottom` and started LEAD_IN above."""
+    """A DC sweep of V0P6 down from the healthy side, read from `top` to `bottom` and started LEAD_IN above.
+
+    With `fine` set (a session's sweep only), V0P6 steps COARSE times as far above `fine`, and the
+    falling trip must lie at or below it.
+    """
 
     top: float
     bottom: float
     step: float
+    fine: float | None = None
+
+    def start(self, start_above=0.0):
+        return self.top + LEAD_IN + start_above
+
+    def coarse_points(self, start_above=0.0):
+        """Points above `fine`, each COARSE steps below the one before; the first lies at or above the start."""
+        if self.fine is None:
+            return 0
+        return max(0, math.ceil((self.start(start_above) - self.fine) / (COARSE * self.step) - 1e-6))
 
     def points(self, start_above=0.0):
-        return round((self.top + LEAD_IN + start_above - self.bottom) / self.step) + 1
+        if self.fine is None:
+            return round((self.start(start_above) - self.bottom) / self.step) + 1
+        return self.coarse_points(start_above) + round((self.fine - self.bottom) / self.step) + 1
 
-    def command(self, start_above=0.0):
-        return f"dc vv0 {self.top + LEAD_IN + start_above:.4f} {self.bottom:.4f} -{self.step:g}"
+    def levels(self, start_above=0.0):
+        """V0P6 at each point of the sweep, top first."""
+        if self.fine is None:
+            return [self.start(start_above) - index * self.step for index in range(self.points(start_above))]
+        coarse = self.coarse_points(start_above)
+        return [self.fine + COARSE * (coarse - index) * self.step if index < coarse
+                else self.fine - (index - coarse) * self.step for index in range(self.points(start_above))]
+
+    def command(self, start_above=0.0, source="vv0"):
+        if self.fine is None:
+            return f"dc {source} {self.start(start_above):.4f} {self.bottom:.4f} -{self.step:g}"
+        if source != "vmap":
+            raise MeasurementError("a sweep with a coarse part needs the session's mapped V0P6")
+        top = self.fine + self.coarse_points(start_above) * self.step
+        return f"dc vmap {top:.4f} {self.bottom:.4f} -{self.step:g}"
 
 
 # every code's trip in one sweep, 0.25 mV steps
@@ -117,7 +155,7 @@ def simulate(text, folder, tag):
     return log
 
 
-def macro_netlist(header, tag, control, guesses=None):
+def macro_netlist(header, tag, control, guesses=None, v0p6_source=("vv0 v0p6_src 0 0.5",), saved=(OUTPUT,)):
     """The whole macro in the bench fixture from its healthy state, with the given control lines.
 
     Initial guesses are those of benches/healthy.inc unless others are given.
@@ -135,13 +173,13 @@ def macro_netlist(header, tag, control, guesses=None):
         f".include {ROOT}/benches/toplevel.inc",
         *(guesses or [f".include {ROOT}/benches/healthy.inc"]),
         "vv1 v1p2_src 0 {vdd}",
-        "vv0 v0p6_src 0 0.5",
+        *v0p6_source,
         "xdut v1p2 v0p6 0 vref trim0 trim1 trim2 trim3 resetn birail",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {OUTPUT}",
+        f"save {' '.join(saved)}",
         *control,
         ".endc",
         ".end",
@@ -174,6 +212,36 @@ def sweep_trip_mv(path, vdd, window, start_above=0.0):
     if abs(sweep[start] - window.top) > window.step / 2:
         raise MeasurementError(f"{path.name}: the sweep reaches {sweep[start]} V where {window.top} V was due")
     return falling_trip(sweep[start:], values[start:], vdd / 2) * 1e3
+
+
+class CoarseCrossing(MeasurementError):
+    """A session's sweep that crossed its trip where V0P6 stepped COARSE times as far."""
+
+
+def mapped_trip_mv(path, vdd, window, start_above=0.0):
+    """The falling trip of a session's sweep, read on V0P6 itself from its first level at or below the
+    window's top. Every point must sit at its level, and the crossing within the fine part."""
+    _, (values, levels) = read_columns(path, [OUTPUT, V0P6], window.points(start_above))
+    due = window.levels(start_above)
+    tolerance = window.step / 100
+    for level, expected in zip(levels, due):
+        if abs(level - expected) > tolerance:
+            raise MeasurementError(f"{path.name}: V0P6 is at {level} V where {expected:.4f} V was due")
+    start = next(index for index, level in enumerate(due) if level <= window.top + tolerance)
+    trip = falling_trip(levels[start:], values[start:], vdd / 2)
+    if window.fine is not None and trip > window.fine + tolerance:
+        raise CoarseCrossing(f"{path.name}: the trip at {trip * 1e3:.2f} mV lies above the fine part, "
+                             f"which starts at {window.fine * 1e3:.1f} mV")
+    return trip * 1e3
+
+
+# V0P6 of a session: the sweeps step MAP, and V0P6 follows it one to one at or below FINE and
+# COARSE to one above it
+SESSION_V0P6 = (
+    "vmap v0p6_map 0 0.5",
+    f"vfine v0p6_fine 0 {NO_COARSE}",
+    f"bv0 v0p6_src 0 v=v(v0p6_map) + {COARSE - 1}*max(0, v(v0p6_map) - v(v0p6_fine))",
+)
 
 
 def trim_resistances(code):
@@ -229,7 +297,8 @@ class Session:
         self.folder, self.tag, self.count = folder, tag, 0
         guesses = session_guesses(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         path = folder / f"{tag}.sp"
-        path.write_text(macro_netlist(header, tag, [], guesses=guesses))
+        path.write_text(macro_netlist(header, tag, [], guesses=guesses, v0p6_source=SESSION_V0P6,
+                                      saved=(OUTPUT, V0P6)))
         self.log = open(folder / f"{tag}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -261,8 +330,9 @@ class Session:
         self.run([f"alter vv1 dc={vdd}", f"option temp={temp}"])
 
     def trip_mv(self, code, window, vdd):
-        """The falling trip read from the window's top down. A sweep that starts past the trip is run
-        once more from RETRY higher, and a second miss fails the run.
+        """The falling trip read from the window's top down. A sweep that crosses its trip in its coarse
+        part is run once more at one step throughout; a sweep that starts past the trip is run once
+        more from RETRY higher, and a second miss fails the run.
 
         The first point can still fail Newton, gmin and source stepping, and ngspice then takes the
         end of its 10 us transient fallback, with the comparator or the filter unsettled (design note 44).
@@ -272,6 +342,10 @@ class Session:
             self.code = code
         try:
             return self.sweep(code, window, vdd)
+        except CoarseCrossing as coarse:
+            self.retries += 1
+            self.log.write(f"* sweep at code {code} refused ({coarse}), run again at one step throughout\n")
+            return self.sweep(code, replace(window, fine=None), vdd)
         except MeasurementError as first:
             self.retries += 1
             self.log.write(f"* sweep at code {code} refused ({first}), run again from {RETRY * 1e3:g} mV higher\n")
@@ -280,8 +354,9 @@ class Session:
     def sweep(self, code, window, vdd, start_above=0.0):
         path = self.folder / f"{self.tag}_code{code}_{self.count + 1}.txt"
         path.unlink(missing_ok=True)
-        self.run([window.command(start_above), f"wrdata {path} {OUTPUT}"])
-        return sweep_trip_mv(path, vdd, window, start_above)
+        fine = NO_COARSE if window.fine is None else window.fine
+        self.run([f"alter vfine dc={fine:.4f}", window.command(start_above, "vmap"), f"wrdata {path} {OUTPUT} {V0P6}"])
+        return mapped_trip_mv(path, vdd, window, start_above)
 
     def close(self):
         self.run(["rusage time"])

@@ -23,15 +23,20 @@ TRIM_TEMP = 27
 # the tester lies within 481 to 547 mV at every corner; a sweep around a predicted trip starts the
 # widest hysteresis (35 mV) and 2 mV of drift above it and ends 6 mV below it, past the drift over
 # supply and temperature.
+#
+# Above the part where a trip is expected, a sweep steps 5 mV at a time (design note 52): down to 521 mV
+# for mid code on the tester, whose trips lay within 492.5 to 506.5 mV in the CI run of 6f2de1c, and
+# down to 8 mV above a predicted trip, 6 mV past the drift. A trip above that part is swept again at
+# 1 mV throughout.
 STEP = 1e-3
-INPUT = Window(0.547, 0.481, STEP)
-ABOVE, BELOW = 0.037, 0.006
+INPUT = Window(0.547, 0.481, STEP, fine=0.521)
+ABOVE, BELOW, FINE = 0.037, 0.006, 0.008
 
 
 def around(predicted_mv):
     """The window of a sweep through a predicted falling trip, on the sweep's 1 mV grid."""
     centre = round(predicted_mv * 1e-3 / STEP) * STEP
-    return Window(round(centre + ABOVE, 4), round(centre - BELOW, 4), STEP)
+    return Window(round(centre + ABOVE, 4), round(centre - BELOW, 4), STEP, fine=round(centre + FINE, 4))
 
 
 def main():

@@ -5,7 +5,7 @@ import pytest
 
 from model.divider import MID_CODE, ratio
 from model.measure import MeasurementError, falling_trip, ngspice_errors, read_sweep
-from model.spice import LEAD_IN, RETRY, Window, sweep_trip_mv, trim_resistances
+from model.spice import LEAD_IN, RETRY, V0P6, CoarseCrossing, Window, mapped_trip_mv, sweep_trip_mv, trim_resistances
 from model.trim import Die, pick_code, pick_codes, read_trips, worst_trim, write_trips
 from model.trim_bench import INPUT, around
 
@@ -178,16 +178,34 @@ def test_written_trips_read_back(tmp_path):
 # sweep windows
 
 def test_input_window_reaches_from_the_lead_in_past_every_mid_code_trip():
-    assert INPUT.command() == "dc vv0 0.5570 0.4810 -0.001"
-    assert INPUT.points() == 77
+    # 5 mV steps from 561 mV, the first at or above the lead-in's 557 mV, down to 521 mV; 1 mV below
+    assert INPUT.command(source="vmap") == "dc vmap 0.5290 0.4810 -0.001"
+    assert INPUT.points() == 8 + 41
+    levels = INPUT.levels()
+    assert levels[0] == pytest.approx(0.561) and levels[0] >= INPUT.top + LEAD_IN
+    assert levels[7] == pytest.approx(0.526) and levels[8] == pytest.approx(0.521)
+    assert levels[-1] == pytest.approx(0.481)
+
+
+def test_a_window_with_a_coarse_part_needs_the_mapped_source():
+    with pytest.raises(MeasurementError):
+        INPUT.command()
 
 
 def test_window_around_a_prediction_starts_above_the_widest_rising_trip():
     window = around(500.6)
-    # 501 mV on the 1 mV grid: read from 538 mV, started at 548 mV, down to 495 mV
-    assert (window.top, window.bottom) == (0.538, 0.495)
+    # 501 mV on the 1 mV grid: read from 538 mV, started at 549 mV, 5 mV steps down to 509 mV, to 495 mV
+    assert (window.top, window.bottom, window.fine) == (0.538, 0.495, 0.509)
     assert window.top - 0.5006 > 0.035
-    assert window.points() == 54
+    assert window.levels()[0] >= window.top + LEAD_IN
+    assert window.points() == 8 + 15
+
+
+def test_window_without_a_coarse_part_keeps_one_step():
+    window = Window(0.5375, 0.4945, 0.5e-3)
+    assert window.points() == 107
+    assert window.levels()[1] - window.levels()[0] == pytest.approx(-0.5e-3)
+    assert window.command() == "dc vv0 0.5475 0.4945 -0.0005"
 
 
 def test_window_follows_a_high_and_a_low_prediction():
@@ -218,6 +236,44 @@ def test_a_sweep_run_again_from_higher_is_read_from_the_same_top(tmp_path):
     assert sweep_trip_mv(path, 1.2, window, RETRY) == pytest.approx(500.25, abs=0.01)
     with pytest.raises(MeasurementError):
         sweep_trip_mv(path, 1.2, window)
+
+
+def write_mapped(path, window, trip, start_above=0.0):
+    lines = [f" v-sweep {OUTPUT} {V0P6}"] + [f" {index:.10e} {1.2 if v > trip else 0.0:.10e} {v:.10e}"
+                                            for index, v in enumerate(window.levels(start_above))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mapped_sweep_read_on_v0p6_in_its_fine_part(tmp_path):
+    window = around(500.6)
+    write_mapped(tmp_path / "sweep.txt", window, 0.50025)
+    # crossing between 501 and 500 mV
+    assert mapped_trip_mv(tmp_path / "sweep.txt", 1.2, window) == pytest.approx(500.5, abs=0.01)
+
+
+def test_mapped_sweep_crossing_in_its_coarse_part_is_refused(tmp_path):
+    window = around(500.6)
+    write_mapped(tmp_path / "sweep.txt", window, 0.5115)
+    with pytest.raises(CoarseCrossing):
+        mapped_trip_mv(tmp_path / "sweep.txt", 1.2, window)
+
+
+def test_mapped_sweep_off_its_levels_is_refused(tmp_path):
+    window = around(500.6)
+    write_mapped(tmp_path / "sweep.txt", window, 0.50025)
+    text = (tmp_path / "sweep.txt").read_text().replace(f"{window.levels()[3]:.10e}", f"{window.levels()[3] + 1e-3:.10e}")
+    (tmp_path / "sweep.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="was due"):
+        mapped_trip_mv(tmp_path / "sweep.txt", 1.2, window)
+
+
+def test_mapped_sweep_run_again_from_higher_is_read_from_the_same_top(tmp_path):
+    window = around(500.6)
+    write_mapped(tmp_path / "sweep.txt", window, 0.50025, RETRY)
+    assert window.points(RETRY) == window.points() + 2
+    assert mapped_trip_mv(tmp_path / "sweep.txt", 1.2, window, RETRY) == pytest.approx(500.5, abs=0.01)
+    with pytest.raises(MeasurementError):
+        mapped_trip_mv(tmp_path / "sweep.txt", 1.2, window)
 
 
 def test_trim_ties_follow_the_code_bit_by_bit():

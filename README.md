@@ -104,7 +104,7 @@ The comparator fault collapses the hysteresis, which is a parameter of the trip 
 
 ## Simulating birail in a chip
 
-The macro needs three transient options beyond the kit's recommended method=gear and reltol=1e-4, and signoff/birail.toml and signoff/macro.toml set all of them in [spice] options for every bench, with the KLU solver.
+The macro needs three transient options beyond the kit's recommended method=gear and reltol=1e-4, and signoff/birail.toml and signoff/macro.toml set all of them in [spice] options for every bench, with the KLU solver. signoff/birail.toml sets chgtol=1e-16 and signoff/macro.toml chgtol=1e-20; the rejection and held_1ms benches, where the detector never flips, set ngspice's defaults of trtol=7 and chgtol=1e-14 in their decks (design notes 47 and 52).
 
 Once the detector releases, NX keeps no DC path (MPG is off and the input inverter's well sits on NX), so its voltage is set by fA of leakage. With ngspice's default truncation control the step grows right up to the latch flip, and Newton then starts from a wild iterate. With the kit's options only, the plain power-up of benches/power_up.sp (V1P2 up in 1 ms, V0P6 from 0 to 0.6 V in 100 µs from 1.5 ms) stopped with "Timestep too small" at 1.55 ms at tt and at 1.59 ms at fast, and trtol=1 alone ran it through at all three corners (design note 30). The deglitch Schmitt trigger's flips also need abstol=1e-14, a 10 fA current tolerance, because the brown-out path runs on a few nA at slow. Without it the chain, release, quiescent and hysteresis transients each stopped at that flip at one corner or crossing (design notes 5, 26, 31 and 32). A chip-level run that takes the macro through a release or a brown-out should set all three.
 
@@ -113,7 +113,7 @@ Once the detector releases, NX keeps no DC path (MPG is off and the input invert
 | method | gear | the kit's recommendation for SG13G2 MOS |
 | reltol | 1e-4 | the kit's recommendation |
 | trtol | 1 | shortens the step ahead of the detector's flip, where NX floats |
-| chgtol | 1e-20 | makes every small capacitor count in the truncation error |
+| chgtol | 1e-16 or less | makes the small capacitors count in the truncation error; with 1e-15 the chain bench stopped at the release at slow and after the first dropout at fast (design note 52) |
 | abstol | 1e-14 | the nA branches at slow, at the Schmitt trigger's flips |
 | klu | | the extracted macro's matrix, factored up to 15 times faster than with the default solver (design note 41); ngspice has no noise analysis with it |
 

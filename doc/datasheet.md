@@ -201,4 +201,4 @@ Block areas are signoff's figures for each drawn cell. layout/latchup.py measure
 
 ## Simulating birail in a chip
 
-A transient that takes the macro through a release or a brown-out needs method=gear, reltol=1e-4, trtol=1, chgtol=1e-20 and abstol=1e-14, and with the macro's extracted netlist the KLU solver (`klu`) ran the benches up to 15 times faster (design note 41). Once the detector releases, NX keeps no DC path and floats on fA of leakage, and the brown-out path runs on a few nA at slow. The divider's tree nodes on the side that the code does not select keep only off transmission gates, and a run of the whole macro's flat extraction with the kit's options alone has stopped naming the divider's string node xdut.xdiv_u129 (code 4's tap node), at slow 0.34 µs into a V1P2 ramp with V0P6 at 0, a case not reproduced in the runs of design note 50, where the stops came at the detector's release and in V0P6's rise. The README gives the reasons for each option and the runs that showed them.
+A transient that takes the macro through a release or a brown-out needs method=gear, reltol=1e-4, trtol=1, a chgtol of 1e-16 or less and abstol=1e-14 (with chgtol=1e-15 the chain bench stopped at slow and at fast, design note 52), and with the macro's extracted netlist the KLU solver (`klu`) ran the benches up to 15 times faster (design note 41). Once the detector releases, NX keeps no DC path and floats on fA of leakage, and the brown-out path runs on a few nA at slow. The divider's tree nodes on the side that the code does not select keep only off transmission gates, and a run of the whole macro's flat extraction with the kit's options alone has stopped naming the divider's string node xdut.xdiv_u129 (code 4's tap node), at slow 0.34 µs into a V1P2 ramp with V0P6 at 0, a case not reproduced in the runs of design note 50, where the stops came at the detector's release and in V0P6's rise. The README gives the reasons for each option and the runs that showed them.

@@ -20,3 +20,5 @@ Each variant below is the same deck at tt unless noted, changing one thing:
 A DC path at NX cures it, which confirms the cause, and more capacitance does not. The circuit is left as it is, because every such path costs the detector: a 1 GΩ leak needs about 735,000 squares of rhigh and draws 0.7 nA from MPG through the hold, and moving the well to V1P2 adds body effect to the input inverter, puts the well's junction leakage on V1P2 and still stopped at slow.
 
 Fix: the macro needs trtol = 1 with chgtol = 1e-20, which every bench sets through [spice] options, and the README's section on simulating birail in a chip says so. abstol = 1e-14, which the Schmitt trigger's flips need (design notes 5 and 32), is in [spice] options as well. benches/power_up.sp is the plain case, held by the project's row power_up_plain at every corner.
+
+Later: signoff/birail.toml sets chgtol = 1e-16, which ran every transient bench of the configuration to the same figures at about 0.6 times the chain's and release's CPU; with 1e-15 the chain stopped at slow and at fast (design note 52).
