@@ -133,8 +133,8 @@ come from the logs of the same run.
    * - M1
      - The CI, which may run on 2 cores and must finish within 120 minutes, had no CPU budget, and a clean-clone run of 2dbc6ca already spent about 120 core-minutes in signoff/birail.toml, most of it in the trim's full-range sweeps.
      - serious
-     - A budget of 180 core-minutes for the whole CI, now 60 for signoff/birail.toml. The trim sweeps a window around each trip (557 to 481 mV for the input, 47 mV above to 6 mV below each prediction) at 1 mV in one ngspice session a die, which loads the macro once and starts each sweep from the guesses of the healthy state with the comparator's stack nodes (design note 48). The rejection bench starts from the healthy operating point and ends at its assert, and it and held_1ms keep ngspice's default truncation tolerance, since their detector never flips (design notes 46 and 47). The macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
-     - The README's CI time. In the clean-clone run of 7a96a7a signoff/birail.toml took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection; in the run of 5fb8036 it took 83.0, with 1923 s in the trim and 659 s in rejection, and in the run of 6f2de1c, named in the README, 75.2, with 1801 s in the trim and 602 s in rejection, still over its 60, while the whole CI took 97.7 core-minutes against 180. The seven unchanged configurations took 21.9 and 22.7 core-minutes in the last two runs against 15.9 in that of 7a96a7a, so part of the gain is hidden by this machine's own spread. Run side by side on this machine, the trim took 3529 s before and 1814 s after (design note 48).
+     - A budget of 180 core-minutes for the whole CI, now 60 for signoff/birail.toml. The trim sweeps a window around each trip (557 to 481 mV for the input, 47 mV above to 6 mV below each prediction) in one ngspice session a die, which loads the macro once and starts each sweep from the guesses of the healthy state with the comparator's stack nodes (design note 48); each sweep steps 5 mV at a time above the part where a trip is expected and 1 mV through it, and is run again at 1 mV throughout if its trip lies above that part (design note 52). The rejection bench starts from the healthy operating point and ends at its assert, and it and held_1ms keep ngspice's default truncation and charge tolerances, since their detector never flips, with step ceilings of 8 ns and 100 µs (design notes 46, 47 and 52). Every other transient runs at a charge tolerance of 1e-16 C in place of 1e-20 C (design note 52). The macro's benches use the KLU solver (design note 41). Every bench prints its CPU, and `make check` times each configuration.
+     - The README's CI time. In the clean-clone run of 7a96a7a signoff/birail.toml took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection; in the run of 5fb8036 it took 83.0, with 1923 s in the trim and 659 s in rejection, and in the run of 6f2de1c 75.2, with 1801 s in the trim and 602 s in rejection, still over its 60, while the whole CI took 97.7 core-minutes. In the run of a52ec83, named in the README, it took 54.3 core-minutes, with 1624 s in the trim, 244 s in chain, 170 s in release and 167 s in rejection, and the whole CI took 76.2 core-minutes against 180. The seven unchanged configurations took 21.2, 21.9 and 22.7 core-minutes in the last three runs against 15.9 in that of 7a96a7a, so part of each gain is hidden by this machine's own spread. Run side by side on this machine, the trim took 3529 s before design note 48 and 1814 s after it, and on 48 of its runs 149 s before design note 52 and 118 s after it.
    * - M2
      - benches/startup.sp read startup_na from a device vector of the reference, which ngspice reads as 0 without a word once the reference is drawn and its devices are renumbered.
      - minor

@@ -34,10 +34,10 @@ Each figure is the worst over the sign-off corners tt (1.2 V, 27 °C), slow (ss,
 | trip_untrimmed (stretch) | 475 to 525 mV | 490.5 to 507.5 mV | blocks extracted |
 | hysteresis at V0P6 | 15 to 35 mV | 21.55 to 22.85 mV | blocks extracted |
 | rejection_ripple, least RESETN / V1P2 | ≥ 0.9 | 0.9992 (slow) | blocks extracted |
-| rejection_assert | ≤ 30 µs | 20.17 µs (slow) | blocks extracted |
+| rejection_assert | ≤ 30 µs | 20.15 µs (slow) | blocks extracted |
 | quiescent current, tt | ≤ 0.4 µA | 0.189 µA | blocks extracted |
 | model_agreement | ≤ 3 mV | 0.32 mV (slow) | model against blocks extracted |
-| startup, current error after the ramp | ≤ 10 % | 0.00016 % (slow) | blocks extracted |
+| startup, current error after the ramp | ≤ 10 % | 0.00024 % (slow) | blocks extracted |
 | reference_startup | ≤ 10 % | 0.0013 % (slow) | block |
 | detector_held, DET_OK / V1P2 | ≤ 0.1 | 8.7e-6 (fast) | block |
 | comparator_hysteresis | 15 to 35 mV | 22.75 to 24.25 mV | block |
@@ -46,9 +46,9 @@ The project's own rows:
 
 | row | limit | worst | source |
 |---|---|---|---|
-| detector_held_1ms, detector_held_100ms | ≤ 0.1 | 1.2e-5, 7.3e-6 (fast) | blocks extracted |
+| detector_held_1ms, detector_held_100ms | ≤ 0.1 | 1.1e-5, 7.3e-6 (fast) | blocks extracted |
 | reference_running, reference_running_100ms | 12 to 32 nA | 12.6 to 29.8 nA | blocks extracted |
-| release_after_100ms | ≤ 200 µs | 18.6 µs (slow) | blocks extracted |
+| release_after_100ms | ≤ 200 µs | 18.7 µs (slow) | blocks extracted |
 | power_up_plain, RESETN / V1P2 | ≥ 0.9 | 1.000 | blocks extracted |
 | hysteresis_slow_hot (ss, 70 °C, 1.08 V) | 15 to 35 mV | 29.85 mV | blocks extracted |
 | hysteresis_typical_low_supply_cold (tt, 0 °C, 1.08 V) | 15 to 35 mV | 20.65 mV | blocks extracted |
@@ -78,16 +78,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | configuration | kind | what it holds | verdict in the CI run | CPU |
 |---|---|---|---|---|
-| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 27 of 27 spec items | 4511 s (75.2 min) |
-| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 491 s (8.2 min) |
-| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 442 s (7.4 min) |
-| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 68 s |
-| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 40 s |
-| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 48 s |
-| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 198 s (3.3 min) |
-| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 26 s |
+| signoff/birail.toml | models | every row of the specification and the project's own rows, on the macro at tt, slow and fast, every block extracted and the top level estimated | SIGNOFF PASS, 27 of 27 spec items | 3260 s (54.3 min) |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and macro_main on the whole macro extracted | SIGNOFF PASS, LEF 3 of 3 items | 499 s (8.3 min) |
+| signoff/detector.toml | analog | DRC, LVS, detector_held and detector_nx_held on the extracted detector, and three planted faults | SIGNOFF PASS, faults 3 of 3 caught | 453 s (7.5 min) |
+| signoff/comparator.toml | analog | DRC, LVS and comparator_hysteresis on the extracted comparator, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 50 s |
+| signoff/reference.toml | analog | DRC, LVS and reference_startup on the extracted reference with its comparator load | SIGNOFF PASS | 27 s |
+| signoff/divider.toml | analog | DRC, LVS and divider_ratio on the extracted divider, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 42 s |
+| signoff/deglitch.toml | analog | DRC, LVS, deglitch_delay and the presence rows on the extracted deglitch, and one planted fault | SIGNOFF PASS, fault 1 of 1 caught | 174 s (2.9 min) |
+| signoff/output.toml | analog | DRC, LVS and output_edges on the extracted output | SIGNOFF PASS | 25 s |
 
-The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit 6f2de1c, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 101 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed three notes on the macro's benches: some held_1ms samples, a hysteresis run and a V1P2-sag run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, the hysteresis sweeps check that the output is on its own side where reading starts, and the sag bench holds its first sag until RESETN has been high for 50 µs, since at slow the macro came out of that operating point reset and released within 20 µs. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
+The CI run named here and in the datasheet is `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of commit a52ec83, 2026-12-26. It exited 0, and every configuration ended SIGNOFF PASS, with 107 unit tests passed and the latch-up check between 2.6 and 12.5 µm against 20 µm in every block and the whole macro. The CPU column is the user plus system time of `signoff run` with its children, as `make check` prints it. signoff printed three notes on the macro's benches: some held_1ms samples, a hysteresis run and a V1P2-sag run reached an operating point through ngspice's transient fallback. The held benches start with both rails at 0 V, where the circuit at rest is the state to find, the hysteresis sweeps check that the output is on its own side where reading starts, and the sag bench holds its first sag until RESETN has been high for 50 µs, since at slow the macro came out of that operating point reset and released within 20 µs. The rows were met. Every run's full table is written to build/signoff/NAME/spec/table.md, and the datasheet gives every row at each corner.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -159,10 +159,11 @@ signoff/pending is the one list, and CI prints it. Every row of the specificatio
 
 - The specification asks for our own script measuring LU.b and the wide-metal spacing. layout/latchup.py measures LU.b in every block and the whole macro and stands in for the kit's rule, which passes an N+ area that only touches the 20 µm zone around a tie (a 'tool:' row). The wide-metal part is not written, because signoff's drc runs those rules with the specification's values and the project writes no check that signoff makes.
 - birail33, the 3.3 V variant, is not built yet.
-- signoff/birail.toml's CPU: 75.2 core-minutes in the CI run named under Sign-off, against a budget of 60 (the next section).
 
 The LEF is checked by signoff's own lef check in signoff/macro.toml, so the project has no unit test of its own for the LEF's size and pins.
 
 ## CI time
 
-The CI run named under Sign-off took 1188 s (19 minutes 48 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 5864 s of CPU, 97.7 core-minutes (user 5773 s and system 91 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 180 core-minutes of the whole budget, so on 2 cores it would take about 49 minutes. signoff/birail.toml took 639 s of wall time and 4511 s of CPU, 75.2 core-minutes, still over its budget of 60. The 480 trim runs took 1801 s by their own cpu_s (a median of 3.5 s a run, the most 11.1 s, no sweep retried), and ngspice's analysis took 602 s in the three rejection runs, 432 s in chain, 342 s in release with its three collapses, 278 s in the 60 held_1ms runs, and less than 250 s in each other bench (70 s in v1p2_sag and 38 s in v0p6_first). The trim now runs each die in one load of the macro at 1 mV steps, from guesses of the healthy state that include the comparator's stack nodes (design note 48); the rejection and held_1ms benches keep ngspice's default truncation tolerance, since their detector never flips, and the rejection run ends at its assert (design note 47). In the clean-clone run of 7a96a7a the same configuration took 92.9 core-minutes, 2326 s of it in the trim and 1280 s in rejection, and in that of 5fb8036, whose benches differ from this one's only in how the sag bench loops over its sags, 83.0. CPU times differ between runs of this machine: the other seven configurations, whose netlists and benches did not change, took 21.9 core-minutes together here, 22.7 in the run of 5fb8036 and 15.9 in that of 7a96a7a, most of it the whole macro's chain and the detector's three planted faults, and the unchanged chain took 432 s here against 533 s and 441 s. Run side by side on this machine, 8 at a time, the trim took 3529 s before its change and 1814 s after it (design note 48). Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
+The CI run named under Sign-off took 1045 s (17 minutes 25 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 4574 s of CPU, 76.2 core-minutes (user 4487 s and system 87 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 80 core-minutes asked of the whole CI before birail33 and the 180 of the whole budget, so on 2 cores it would take about 38 minutes. signoff/birail.toml took 510 s of wall time and 3260 s of CPU, 54.3 core-minutes, under its budget of 60. The 480 trim runs took 1624 s by their own cpu_s (a median of 3.05 s a run, the most 9.5 s, no sweep retried), and ngspice's analysis took 244 s in chain, 208 s in the six hysteresis runs, 170 s in release with its three collapses, 167 s in the three rejection runs, 117 s in the 60 held_1ms runs, 118 s in the model bench and less than 60 s in each other bench. The other seven configurations took 1269 s, 21.2 core-minutes, together.
+
+In the clean-clone run of 6f2de1c the same configuration took 75.2 core-minutes, with 1801 s in the trim, 602 s in rejection, 432 s in chain, 342 s in release and 278 s in held_1ms. Three changes took it under its budget (design note 52). The first is a charge tolerance of 1e-16 C in place of 1e-20 C in [spice] options; with 1e-15 the chain stopped at slow and fast. The second is ngspice's default charge tolerance in the rejection and held_1ms decks, where the detector never flips, with step ceilings of 8 ns and 100 µs. The third is trim sweeps that step V0P6 5 mV at a time above the part where a trip is expected. Design notes 46 to 48 had already taken it to that figure from 125 core-minutes in the run of 603e038, with each die's trim in one load of the macro at 1 mV steps and the rejection run started from the operating point. CPU times differ between runs of this machine: the other seven configurations, whose netlists and benches did not change, took 21.2 core-minutes here, 21.9 in the run of 6f2de1c and 15.9 in that of 7a96a7a. On copies of 48 of 6f2de1c's trim runs, side by side on this machine, the new sweeps took 118 s against 149 s, while in CI the trim's share fell from 1801 s to 1624 s. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.

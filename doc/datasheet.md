@@ -69,18 +69,18 @@ The plot shows the chain bench at tt: V1P2 ramps in 1 ms, V0P6 rises at 1 mV/µs
 
 Every figure below is the worst value at that corner, and a range covers every mismatch sample and every supply and temperature of its run. The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 0 °C, wcs rhigh and cmim) and fast (ff, 1.32 V, 70 °C, bcs passives, V0P6 at 0.66 V). Conditions not named are the benches' own: V1P2 and V0P6 through 10 Ω into 2.3 nF and 2 nF, VREF through 50 kΩ, TRIM tied through 1 kΩ to code 8, and RESETN loaded by 200 fF and one inverter on V0P6.
 
-The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit 6f2de1c, 2026-12-26, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
+The source column says what was simulated. "Blocks extracted" is the macro with every block extracted from its layout (capacitance only) and the top-level wiring estimated by benches/toplevel.inc, as signoff/birail.toml runs it. signoff's own table labels these runs "configured". "Whole macro" is the flat extraction of the drawn macro in signoff/macro.toml, and "block" a block alone in its own configuration, extracted and loaded as in the macro. "Model" is the trip model or the noise estimate, each from block runs at the same corner. The run named CI is `bash .ci/run` on a clean clone of commit a52ec83, 2026-12-26, which runs `signoff run` on the eight configurations, and make trim is the run recorded under Trip point and trim.
 
 | parameter | conditions | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
 | power-up, release, brown-out and dropouts | chain bench, failed checks | 0 | 0 | 0 | 0 | blocks extracted | CI |
 | the same on the drawn macro | chain bench, failed checks | 0 | 0 | 0 | 0 | whole macro | CI |
-| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.4e-7 | 9.4e-9 | 5.9e-6 | blocks extracted | CI |
+| reset held, RESETN / V1P2 | from V1P2 = 0.8 V until V0P6 rises, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 1.3e-7 | 9.2e-9 | 5.9e-6 | blocks extracted | CI |
 | reset held, RESETN / V1P2 | the same, 100 ms ramp | ≤ 0.1 | 1.2e-7 | 2.5e-9 | 5.2e-6 | blocks extracted | CI |
-| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.6e-7 | 1.1e-7 | 1.2e-5 | blocks extracted | CI |
+| detector held, DET_OK / V1P2 | 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.1e-7 | 1.2e-7 | 1.1e-5 | blocks extracted | CI |
 | detector held, DET_OK / V1P2 | detector alone with its load, 1 ms ramp, 20 mismatch samples | ≤ 0.1 | 3.2e-7 | 1.2e-7 | 8.7e-6 | block | CI |
 | release delay | V0P6 at 0.594 V to RESETN at V1P2 / 2, V0P6 0 to 0.6 V in 1 µs | ≤ 200 µs (stretch 50 µs) | 15.4 µs | 23.6 µs | 8.1 µs | blocks extracted | CI |
-| release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.5 µs | 18.6 µs | 2.7 µs | blocks extracted | CI |
+| release delay after a 100 ms ramp | V1P2 up in 100 ms, 10 ms hold | ≤ 200 µs | 10.5 µs | 18.7 µs | 2.7 µs | blocks extracted | CI |
 | trimmed falling trip | 40 mismatch samples a corner, each trimmed at 1.2 V and 27 °C, then at 1.08 and 1.32 V and 0 and 70 °C | 488 to 512 mV | 497.5 to 502.5 mV | 496.5 to 502.5 mV | 497.5 to 502.5 mV | blocks extracted | CI |
 | trimmed falling trip on the tester | the same dies at 1.2 V and 27 °C | 488 to 512 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | 498.25 to 501.75 mV | blocks extracted | make trim |
 | untrimmed falling trip | code 8, as the trimmed trip | 475 to 525 mV (stretch) | 492.5 to 506.5 mV | 490.5 to 506.5 mV | 494.5 to 507.5 mV | blocks extracted | CI |
@@ -95,9 +95,9 @@ The source column says what was simulated. "Blocks extracted" is the macro with 
 | comparator hysteresis at V0P6 | comparator alone, fed from the divider at code 8 | 15 to 35 mV | 23.5 mV | 24.25 mV | 22.75 mV | block | CI |
 | comparator input hysteresis | comparator alone at INP, at the corner's temperature | | 18.3 mV | 18.9 mV | 17.7 mV | model (block runs) | CI (model bench) |
 | divider ratio error | worst \|r(code) − (133 − code)/160\| over the 16 codes | ≤ 2e-4 | 6.2e-6 | 1.8e-7 | 6.2e-5 | block | CI |
-| rejection, least RESETN / V1P2 | 50 µs of 1 MHz dips to 10 mV below the trip from 60 mV above, 1 ns edges, 200 ns wide, and 50 mV at 10 MHz on V1P2 | ≥ 0.9 | 0.9995 | 0.9992 | 0.9996 | blocks extracted | CI |
-| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.9 µs | 20.17 µs | 8.8 µs | blocks extracted | CI |
-| collapse assert, 0.1 µs fall | V1P2 up, V0P6 to 0 V in 0.1 µs, 1 µs at 0, back in 1 µs; V0P6 leaving 0.99 · V0P6 to RESETN below 0.1 · V1P2 | ≤ 2.1 µs | 0.162 µs | 0.145 µs | 0.173 µs | blocks extracted | CI |
+| rejection, least RESETN / V1P2 | 50 µs of 1 MHz dips to 10 mV below the trip from 60 mV above, 1 ns edges, 200 ns wide, and 50 mV at 10 MHz on V1P2 | ≥ 0.9 | 0.9994 | 0.9992 | 0.9996 | blocks extracted | CI |
+| assert delay | sustained dip to 40 mV below the trip, to RESETN below 0.1 · V1P2 | ≤ 30 µs | 13.9 µs | 20.15 µs | 8.8 µs | blocks extracted | CI |
+| collapse assert, 0.1 µs fall | V1P2 up, V0P6 to 0 V in 0.1 µs, 1 µs at 0, back in 1 µs; V0P6 leaving 0.99 · V0P6 to RESETN below 0.1 · V1P2 | ≤ 2.1 µs | 0.163 µs | 0.145 µs | 0.173 µs | blocks extracted | CI |
 | collapse assert, 1 µs fall | the same with a 1 µs fall | ≤ 3 µs | 1.00 µs | 0.94 µs | 1.12 µs | blocks extracted | CI |
 | collapse assert, 4 µs fall | the same with a 4 µs fall | ≤ 6 µs | 2.94 µs | 2.55 µs | 3.50 µs | blocks extracted | CI |
 | collapse hold | V0P6 back at 0.99 · V0P6 to RESETN above 0.9 · V1P2, least of the three collapses | ≥ 2 µs | 14.7 µs | 22.0 µs | 8.0 µs | blocks extracted | CI |
@@ -107,7 +107,7 @@ The source column says what was simulated. "Blocks extracted" is the macro with 
 | RESETN edges | 20 to 80 %, 200 fF and one inverter on V0P6 | ≤ 2.5 ns | 0.50 ns | 0.75 ns | 0.36 ns | block | CI |
 | quiescent current | both rails, reset released | ≤ 0.4 µA | 0.189 µA | | | blocks extracted | CI |
 | reference current, settled | after 1 µs and 100 ms V1P2 ramps | 12 to 32 nA | 18.6 nA | 12.6 nA | 29.8 nA | blocks extracted | CI |
-| reference start-up | current 100 µs after each ramp against settled | ≤ 10 % | 0.00011 % | 0.00016 % | 0.00007 % | blocks extracted | CI |
+| reference start-up | current 100 µs after each ramp against settled | ≤ 10 % | 0.00011 % | 0.00024 % | 0.00007 % | blocks extracted | CI |
 | reference start-up, alone | the same, reference extracted with its comparator load | ≤ 10 % | 0.00016 % | 0.0013 % | 0.00003 % | block | CI |
 | reference supply current | the reference's own supply once running | | 37.7 nA | 25.4 nA | 63.9 nA | blocks extracted | CI (startup) |
 | plain power-up, RESETN / V1P2 | V1P2 up in 1 ms, V0P6 0 to 0.6 V in 100 µs, 0.4 ms after V0P6 arrives | ≥ 0.9 | 1.000 | 1.000 | 1.000 | blocks extracted | CI |

@@ -33,3 +33,7 @@ The rejection lever above was taken in design note 46, and the trim's second loa
 - trim sweeps that step V0P6 5 mV at a time through the part that no reading needs (above 521 mV for the input, above 8 mV over each prediction), through a behavioural source on a swept control voltage, and 1 mV below it. On copies of 48 runs' session decks (every corner and `at` point, samples 1 to 4) the sessions took 3.01 s against 3.48 s of wall time, 8 at a time, and gave every trip within 6e-8 mV of the plain sweeps, with no point from the transient fallback.
 
 Together they would save about 380 s of the 4978, so the configuration would still be over its 60 core-minutes. The rest is spread over transients whose step is set by flips at trtol = 1 (chain, release), by the ripple (rejection) and by the 1 µs step ceiling of the hysteresis check transient.
+
+## After design note 52
+
+Design note 52 took two more steps. The first was a charge tolerance of 1e-16 C for every transient, with ngspice's defaults and wider step ceilings in rejection and held_1ms. The second was coarse tops on the trim sweeps, which the 5 mV lever above had measured. The held_1ms lever was taken as well, with the default charge tolerance. In the clean-clone CI run of a52ec83, signoff/birail.toml took 54.3 core-minutes against its budget of 60, and the whole CI took 76.2.

@@ -60,3 +60,7 @@ All of these were on the 48 trim runs:
 - abstol = 1e-12 or 1e-13 in the sessions: 141 and 147 s, within this machine's spread.
 
 Replacing the divider's 233 rhigh resistors with plain ones (a trial on a copy only) cut the matrix load time per Newton iteration by 19 %, so most of each iteration goes into the 231 PSP transistors.
+
+## In CI
+
+In the clean-clone CI run of a52ec83 (2026-12-26), signoff/birail.toml met 27 of 27 rows. It took 3260 s of CPU, 54.3 core-minutes, where the run of 6f2de1c took 75.2. Its largest shares were 1624 s in the trim, 244 s in chain, 208 s in hysteresis, 170 s in release, 167 s in rejection and 117 s in held_1ms, each taken from the runs' own logs. The trim fell less there than on the 48 copies, from 1801 s to 1624 s. The whole CI took 76.2 core-minutes.
