@@ -14,8 +14,8 @@
 
 * The detector does not flip in this run, so the kit's default truncation tolerance serves here
 * in place of the trtol=1 that its release needs (design note 47), and ngspice's default charge
-* tolerance with it: with 1e-16 C the 10 MHz ripple held the step near 2.4 ns, with 1e-14 C the
-* step ceiling sets it (design note 52).
+* tolerance with it: the 10 MHz ripple held the step near 2.4 ns with 1e-20 C and near 4 ns with
+* 1e-16 C, and with 1e-14 C the step ceiling sets it (design note 52).
 .option trtol=7 chgtol=1e-14
 
 * The transient starts from the healthy operating point at the pins' DC levels, the state a power-up
