@@ -164,6 +164,6 @@ The LEF is checked by signoff's own lef check in signoff/macro.toml, so the proj
 
 ## CI time
 
-The CI run named under Sign-off took 1045 s (17 minutes 25 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 4574 s of CPU, 76.2 core-minutes (user 4487 s and system 87 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 80 core-minutes asked of the whole CI before birail33 and the 180 of the whole budget, so on 2 cores it would take about 38 minutes. signoff/birail.toml took 510 s of wall time and 3260 s of CPU, 54.3 core-minutes, under its budget of 60. The 480 trim runs took 1624 s by their own cpu_s (a median of 3.05 s a run, the most 9.5 s, no sweep retried), and ngspice's analysis took 244 s in chain, 208 s in the six hysteresis runs, 170 s in release with its three collapses, 167 s in the three rejection runs, 117 s in the 60 held_1ms runs, 118 s in the model bench and less than 60 s in each other bench. The other seven configurations took 1269 s, 21.2 core-minutes, together.
+The CI run named under Sign-off took 1045 s (17 minutes 25 s) of wall time for the whole of `.ci/run` on 8 cores, against an aim of 30 minutes, and 4574 s of CPU, 76.2 core-minutes (user 4487 s and system 87 s, from `/usr/bin/time -v bash .ci/run`, which counts every child). That is under the 80 core-minutes asked of the whole CI before birail33 and the 180 of the whole budget, so on 2 cores it would take about 38 minutes. signoff/birail.toml took 510 s of wall time and 3260 s of CPU, 54.3 core-minutes, under its budget of 60. The 480 trim runs took 1624 s by their own cpu_s (a median of 3.05 s a run, the most 9.5 s, no sweep retried), and ngspice's analysis took 244 s in chain, 208 s in the six hysteresis runs, 170 s in release with its three collapses, 167 s in the three rejection runs, 117 s in the 60 held_1ms runs, 118 s in the model bench and less than 60 s in each other bench. The other seven configurations took 1269 s, 21.2 core-minutes, together. A second clean-clone run of the same kind, of e59891f (which differs from a52ec83 only in docs and one bench comment), also exited 0 with every configuration SIGNOFF PASS. It took 17 minutes 50 s and 4739 s of CPU, 79.0 core-minutes, 55.8 of them in signoff/birail.toml, so this machine's spread alone can take the whole CI close to its 80.
 
 In the clean-clone run of 6f2de1c the same configuration took 75.2 core-minutes, with 1801 s in the trim, 602 s in rejection, 432 s in chain, 342 s in release and 278 s in held_1ms. Three changes took it under its budget (design note 52). The first is a charge tolerance of 1e-16 C in place of 1e-20 C in [spice] options; with 1e-15 the chain stopped at slow and fast. The second is ngspice's default charge tolerance in the rejection and held_1ms decks, where the detector never flips, with step ceilings of 8 ns and 100 µs. The third is trim sweeps that step V0P6 5 mV at a time above the part where a trip is expected. Design notes 46 to 48 had already taken it to that figure from 125 core-minutes in the run of 603e038, with each die's trim in one load of the macro at 1 mV steps and the rejection run started from the operating point. CPU times differ between runs of this machine: the other seven configurations, whose netlists and benches did not change, took 21.2 core-minutes here, 21.9 in the run of 6f2de1c and 15.9 in that of 7a96a7a. On copies of 48 of 6f2de1c's trim runs, side by side on this machine, the new sweeps took 118 s against 149 s, while in CI the trim's share fell from 1801 s to 1624 s. Each bench prints its own CPU time. `make trim` and `make plots` run outside CI.
